@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 BENCHES := conversion conversion_b bin_a bin_b ramp_linearity noise tac_loop
 BLOCK_BENCHES := bias_op tac_ramp ramp_source_op sampler_hold comparator ctrl_cosim
 
-.PHONY: all netlists rtl conversion test test-python test-rtl signoff $(BENCHES:%=bench-%) \
+.PHONY: all netlists rtl conversion test test-python test-rtl signoff results readme $(BENCHES:%=bench-%) \
 	$(BLOCK_BENCHES:%=bench-%)
 all: netlists rtl
 
@@ -54,3 +54,19 @@ signoff: all
 	@for config in $(CONFIGS); do echo "== $$config"; signoff run $$config || exit 1; done
 
 test: test-python test-rtl signoff
+
+# results table of the README, from the values.csv of a named signoff run
+RESULTS_RUN ?= build/signoff
+RESULTS_CONFIGS := signoff/bustac.toml
+
+results:
+	@test -n "$(RUN_LABEL)" || { echo "name the run: make results RUN_LABEL='...'"; exit 1; }
+	@mkdir -p doc/results
+	for config in $(RESULTS_CONFIGS); do name=$$(basename $$config .toml); \
+	  cp $(RESULTS_RUN)/$$name/spec/values.csv doc/results/$$name.values.csv || exit 1; done
+	echo "$(RUN_LABEL)" > doc/results/run.txt
+	$(MAKE) readme
+
+readme:
+	python3 -m bustac.results --values $(RESULTS_CONFIGS:signoff/%.toml=doc/results/%.values.csv) \
+	  --config $(RESULTS_CONFIGS) --label doc/results/run.txt
