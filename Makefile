@@ -10,9 +10,9 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 BENCHES := conversion conversion_b bin_a bin_b ramp_linearity noise tac_loop
 BLOCK_BENCHES := bias_op tac_ramp ramp_source_op sampler_hold comparator ctrl_cosim
 
-.PHONY: all netlists rtl conversion test test-python test-rtl signoff $(BENCHES:%=bench-%) \
+.PHONY: all netlists core layout picture rtl conversion test test-python test-rtl signoff $(BENCHES:%=bench-%) \
 	$(BLOCK_BENCHES:%=bench-%)
-all: netlists rtl
+all: netlists core layout rtl
 
 netlists: $(NETLISTS)
 
@@ -21,6 +21,31 @@ build/xschem/%.spice: xschem/%.sch
 	cd xschem && xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) \
 	  -o $(abspath $(@D)) -N $(notdir $@) $(notdir $<)
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# core schematic: the three leaves as subcircuits, then the level that joins them
+CORE_LEAVES := ramp_source tac sampler
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+core: build/core/core.spice
+
+build/core/core.spice: $(CORE_LEAVES:%=build/xschem/%.spice) spice/core.spice
+	@mkdir -p $(@D)
+	{ echo "* core"; for leaf in $(CORE_LEAVES); do \
+	  sed -n -e 's/^\*\*\.subckt /.subckt /p' -e 's/^\*\*\.ends/.ends/p' \
+	    -e '/^[^*.]/p' build/xschem/$$leaf.spice; done; \
+	  sed -e '1d' spice/core.spice; } > $@
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/core.log 2>&1 < /dev/null
+	@grep -q "^core bbox" build/layout/core.log || { cat build/layout/core.log; exit 1; }
+
+picture: doc/core_layout.png
+
+doc/core_layout.png: build/layout/core.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
 
 # ivlng loads the libvvp of the installed Icarus, so the logic is compiled by that same Icarus
 rtl: build/rtl/bustac_ctrl.vvp

@@ -4,9 +4,4 @@
 xramp vdd vss vbp vbp_hi vbpc ramp_on vin ramp_source
 xtac vdd vss vbnc vbpl vbplc vref rst vin vout tac
 xsampler vdd vss vbp vbpc smp rd vout v0 sampler
-
-* estimated wire loads, dropped once the core is drawn
-cw_vin vin vss 4f
-cw_vout vout vss 12f
-cw_v0 v0 vss 8f
 .ends core
