@@ -33,7 +33,7 @@ proc device_cell {model w l nf} {
     if {[info exists cell_of($key)]} {
         return $cell_of($key)
     }
-    set name [magic::gencell_makecell sg13g2::$model w $w l $l nf $nf botc 0 topc 1]
+    set name [magic::gencell_makecell sg13g2::$model w $w l $l nf $nf botc 0 topc 1 viagate 0]
     load $name
     select top cell
     set bbox [box values]
@@ -87,7 +87,7 @@ proc row {name kind flip segments} {
             set height [expr {max($height, $by1 - $by0)}]
         }
         lappend wells [list $well [expr {$start - 1.6}] [expr {$x - $device_gap + 0.4}]]
-        set x [expr {$x + 2.0}]
+        set x [expr {$x + 4.0}]
     }
     lappend rows [list $name $kind $flip $placed $wells $height]
 }
@@ -336,14 +336,22 @@ foreach r $rows ry $row_y {
             set net [expr {$k % 2 ? $s : $d}]
             set tx [expr {$ox + $x0 + $k * $pitch}]
             set ty [expr {$oy + $sign * $ystrip}]
+            rect metal1 [expr {$tx - 0.15}] [expr {min($ty, $ty - $sign * 0.45)}] [expr {$tx + 0.15}] [expr {max($ty, $ty - $sign * 0.45)}]
             if {$net in $jumper_nets} {
                 lappend jumpers [list $net $tx $ty]
             } else {
-                lappend terminals [list $net $tx $ty m2 $name.sd]
+                lappend terminals [list $net $tx $ty m2 $name.sd 0]
             }
         }
+
+        # gate vias stand off the pad, clear of the strips' metal2
         for {set k 0} {$k < $nf} {incr k} {
-            lappend terminals [list $g [expr {$ox + $xgate + $k * $pitch}] [expr {$oy + $sign * $ygate}] m2 $name.gate]
+            set tx [expr {$ox + $xgate + $k * $pitch}]
+            set ty [expr {$oy + $sign * $ygate}]
+            rect metal1 [expr {$tx - 0.15}] [expr {min($ty, $ty + $sign * 0.5)}] [expr {$tx + 0.15}] [expr {max($ty, $ty + $sign * 0.5)}]
+            set ty [expr {$ty + $sign * 0.35}]
+            via via1 $tx $ty
+            lappend terminals [list $g $tx $ty m2 $name.gate 1]
         }
     }
     set top [expr {$base + $height}]
@@ -362,7 +370,7 @@ foreach r $rows ry $row_y {
         rect metal1 $x0 [expr {$tap_y + 0.2}] $x1 [expr {$tap_y + 0.8}]
         set tx [expr {$x0 + 0.8}]
         via via1 $tx [expr {$tap_y + 0.5}]
-        lappend terminals [list $net $tx [expr {$tap_y + 0.5}] m2 $name.gate]
+        lappend terminals [list $net $tx [expr {$tap_y + 0.5}] m2 $name.gate 1]
     }
 }
 
@@ -413,7 +421,7 @@ proc cap_unit {column center_y side top bottom} {
 
     # top plate tab on the top metal, down through an island of metal5
     set line_x [expr {$gap + 2.2 + [lsearch $gap_nets($column) $top] * 1.0}]
-    set tab_y [expr {$center_y + min(3.0, $side / 2.0 - 0.45)}]
+    set tab_y [expr {$center_y + min(3.0, $side / 2.0 - 1.02)}]
     rect metal6 [expr {$line_x - 0.82}] [expr {$tab_y - 0.82}] [expr {$left + 1.2}] [expr {$tab_y + 0.82}]
     rect metal5 [expr {$line_x - 0.4}] [expr {$tab_y - 0.4}] [expr {$line_x + 0.4}] [expr {$tab_y + 0.4}]
     rect via5 [expr {$line_x - 0.31}] [expr {$tab_y - 0.31}] [expr {$line_x + 0.31}] [expr {$tab_y + 0.31}]
@@ -431,7 +439,7 @@ foreach column {0 1 2 3} {
     set gap [expr {$cap_x0 + $column * $unit_pitch}]
     foreach net $gap_nets($column) {
         set line_x [expr {$gap + 2.2 + [lsearch $gap_nets($column) $net] * 1.0}]
-        lappend terminals [list $net $line_x [expr {$line_top($column,$net) + 0.2}] m4 caps]
+        lappend terminals [list $net $line_x [expr {$line_top($column,$net) + 0.2}] m4 caps 0]
     }
 }
 
@@ -459,9 +467,12 @@ foreach net $spine_nets {
 # stubs from every terminal to its own track
 array set track_span {}
 foreach t $terminals {
-    lassign $t net x ty layer channel
+    lassign $t net x ty layer channel cover
     set track [expr {$channel_y($channel,$net)}]
     set end [expr {$track > $ty ? $track + 0.15 : $track - 0.15}]
+    if {$cover} {
+        set ty [expr {$track > $ty ? $ty - 0.15 : $ty + 0.15}]
+    }
     if {$layer eq "m2"} {
         rect metal2 [expr {$x - 0.1}] [expr {min($ty, $end)}] [expr {$x + 0.1}] [expr {max($ty, $end)}]
         via via2 $x $track
