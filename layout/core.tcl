@@ -119,7 +119,7 @@ foreach unit $order {
 }
 lappend sources {sg13_lv_pmos 1 9 1 vdd vdd vdd}
 set rows {}
-row sources p 0 [list [list vdd {*}$sources]]
+row sources p 0 [list [list vdd {at 12.0} {*}$sources]]
 
 # cascodes below their own sources, so each drain reaches its cascode by a straight strap
 set placed [lindex $rows 0 3]
@@ -241,8 +241,8 @@ set n_devices {
 # rows from the bottom up
 row n_side n 1 [list [list vss {*}$n_devices]]
 row p_side p 0 [list [list vdd {*}$p_devices] [list vout {*}$vout_well]]
-row cascodes p 1 [list [list vdd {*}$cascode_row {*}$steering]]
-row sources p 0 [list [list vdd {*}$sources]]
+row cascodes p 1 [list [list vdd {*}$steering {*}$cascode_row]]
+row sources p 0 [list [list vdd {at 12.0} {*}$sources]]
 
 # channel contents
 proc channel_add {channel net} {
@@ -272,8 +272,31 @@ foreach r $rows {
 foreach net {v0 s_plate vin t_plate vss} {
     channel_add caps $net
 }
+# nets that set the gain keep a supply track or an empty one between them and their neighbours
+set sensitive {vin vout v0 t_plate}
+proc order_channel {nets} {
+    global sensitive
+    set quiet {}
+    set loud {}
+    set supplies {}
+    foreach net [lsort $nets] {
+        if {$net in $sensitive} {
+            lappend loud $net
+        } elseif {$net in {vdd vss}} {
+            lappend supplies $net
+        } else {
+            lappend quiet $net
+        }
+    }
+    set result $quiet
+    foreach net $loud {
+        set supplies [lassign $supplies separator]
+        lappend result $separator $net
+    }
+    return [concat $result $supplies]
+}
 foreach channel [array names channel_nets] {
-    set channel_nets($channel) [lsort $channel_nets($channel)]
+    set channel_nets($channel) [order_channel $channel_nets($channel)]
 }
 
 proc place_channel {channel} {
@@ -448,7 +471,9 @@ set ports {vdd vss vbp vbp_hi vbpc vbnc vbpl vbplc vref ramp_on rst smp rd vout 
 array set net_channels {}
 foreach channel [array names channel_nets] {
     foreach net $channel_nets($channel) {
-        lappend net_channels($net) $channel
+        if {$net ne ""} {
+            lappend net_channels($net) $channel
+        }
     }
 }
 set spine_nets {}
@@ -457,11 +482,43 @@ foreach net [lsort [array names net_channels]] {
         lappend spine_nets $net
     }
 }
+
+# each spine as near the middle of its own terminals as the others let it
+set occupied {}
+foreach t $terminals {
+    lassign $t net x ty layer channel
+    if {$layer eq "m4"} {
+        lappend occupied [list $x [expr {$channel_y($channel,$net) - 1.0}] 1e9 0]
+    }
+}
+proc spine_free {x y0 y1 loud} {
+    global occupied spine_pitch
+    foreach o $occupied {
+        lassign $o ox oy0 oy1 oloud
+        if {abs($x - $ox) < $spine_pitch * (1 + $loud + $oloud) && $y0 < $oy1 + 0.5 && $oy0 < $y1 + 0.5} {
+            return 0
+        }
+    }
+    return 1
+}
+set ordered [concat [lmap net $spine_nets {expr {$net in $sensitive ? $net : [continue]}}] \
+    [lmap net $spine_nets {expr {$net in $sensitive ? [continue] : $net}}]]
 array set spine_x {}
-set x -1.5
-foreach net $spine_nets {
+foreach net $ordered {
+    set xs [lsort -real [lmap t $terminals {expr {[lindex $t 0] eq $net ? [lindex $t 1] : [continue]}}]]
+    set middle [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / 0.05) * 0.05}]
+    set ys [lsort -real [lmap channel $net_channels($net) {set channel_y($channel,$net)}]]
+    set y0 [lindex $ys 0]
+    set y1 [lindex $ys end]
+    set loud [expr {$net in $sensitive}]
+    for {set k 0} {$k < 400} {incr k} {
+        set x [expr {$middle + ($k % 2 ? -1 : 1) * (($k + 1) / 2) * $spine_pitch / 2}]
+        if {[spine_free $x $y0 $y1 $loud]} {
+            break
+        }
+    }
     set spine_x($net) $x
-    set x [expr {$x - $spine_pitch}]
+    lappend occupied [list $x $y0 $y1 $loud]
 }
 
 # stubs from every terminal to its own track
@@ -521,9 +578,6 @@ foreach net $spine_nets {
     set x $spine_x($net)
     set y0 [expr {[lindex $ys 0] - 0.25}]
     set y1 [expr {[lindex $ys end] + 0.25}]
-    if {$net in $ports} {
-        set y1 [expr {max($y1, $cap_y0 - 0.5)}]
-    }
     rect metal4 [expr {$x - $spine_width / 2}] $y0 [expr {$x + $spine_width / 2}] $y1
     if {$net in $ports} {
         box values [expr {$x - $spine_width / 2}] [expr {$y1 - 0.3}] [expr {$x + $spine_width / 2}] $y1

@@ -1,7 +1,5 @@
 * bustac: bias tree, core and rundown comparator
 
-.include core.spice
-
 .subckt bustac vdd vss iref range_q ramp_on rst smp rd clk_cmp cmp_out
 xbias vdd vss iref range_q vbp vbp_hi vbpc vbnc vbpl vbplc vref bias
 xcore vdd vss vbp vbp_hi vbpc vbnc vbpl vbplc vref ramp_on rst smp rd vout v0 core
