@@ -86,7 +86,7 @@ proc row {name kind flip segments} {
             set x [expr {$x + $bx1 - $bx0 + $device_gap}]
             set height [expr {max($height, $by1 - $by0)}]
         }
-        lappend wells [list $well [expr {$start - 1.6}] [expr {$x - $device_gap + 0.4}]]
+        lappend wells [list $well [expr {$start - 1.6}] [expr {$x - $device_gap + 1.6}]]
         set x [expr {$x + 4.0}]
     }
     lappend rows [list $name $kind $flip $placed $wells $height]
@@ -318,14 +318,16 @@ foreach r $rows {
         place_channel $name.gate
         set tap_y [expr {$y + 0.4}]
         set y [expr {$tap_y + 1.0 + 0.8}]
-        lappend row_y [list $y $tap_y]
-        set y [expr {$y + $height + 0.6}]
+        set far_y [expr {$y + $height + 0.8}]
+        lappend row_y [list $y $tap_y $far_y]
+        set y [expr {$far_y + 1.0 + 0.6}]
         place_channel $name.sd
     } else {
         place_channel $name.sd
-        set y [expr {$y + 0.6}]
+        set far_y [expr {$y + 0.6}]
+        set y [expr {$far_y + 1.0 + 0.8}]
         set tap_y [expr {$y + $height + 0.8}]
-        lappend row_y [list $y $tap_y]
+        lappend row_y [list $y $tap_y $far_y]
         set y [expr {$tap_y + 1.0 + 0.4}]
         place_channel $name.gate
     }
@@ -339,7 +341,7 @@ load core
 # devices, wells and taps
 foreach r $rows ry $row_y {
     lassign $r name kind flip placed wells height
-    lassign $ry base tap_y
+    lassign $ry base tap_y far_y
     foreach p $placed {
         lassign $p x info d g s nf
         lassign $info cell bbox x0 pitch ystrip xgate ygate
@@ -383,14 +385,22 @@ foreach r $rows ry $row_y {
         if {$kind eq "p"} {
             set diffusion ntap
             set contact ntapc
-            rect nwell [expr {$x0 - 0.4}] [expr {min($base, $tap_y) - 0.4}] [expr {$x1 + 0.4}] [expr {max($top, $tap_y + 1.0) + 0.4}]
+            rect nwell [expr {$x0 - 0.4}] [expr {min($far_y, $tap_y) - 0.4}] [expr {$x1 + 0.4}] [expr {max($far_y, $tap_y) + 1.4}]
         } else {
             set diffusion ptap
             set contact ptapc
         }
-        rect $diffusion $x0 $tap_y $x1 [expr {$tap_y + 1.0}]
-        rect $contact [expr {$x0 + 0.2}] [expr {$tap_y + 0.3}] [expr {$x1 - 0.2}] [expr {$tap_y + 0.7}]
-        rect metal1 $x0 [expr {$tap_y + 0.2}] $x1 [expr {$tap_y + 0.8}]
+
+        # guard ring, one micron wide
+        set low [expr {min($tap_y, $far_y)}]
+        set high [expr {max($tap_y, $far_y) + 1.0}]
+        foreach side [list [list $x0 $tap_y $x1 [expr {$tap_y + 1.0}]] [list $x0 $far_y $x1 [expr {$far_y + 1.0}]] \
+                [list $x0 $low [expr {$x0 + 1.0}] $high] [list [expr {$x1 - 1.0}] $low $x1 $high]] {
+            lassign $side sx0 sy0 sx1 sy1
+            rect $diffusion $sx0 $sy0 $sx1 $sy1
+            rect $contact [expr {$sx0 + 0.3}] [expr {$sy0 + 0.3}] [expr {$sx1 - 0.3}] [expr {$sy1 - 0.3}]
+            rect metal1 [expr {$sx0 + 0.2}] [expr {$sy0 + 0.2}] [expr {$sx1 - 0.2}] [expr {$sy1 - 0.2}]
+        }
         set tx [expr {$x0 + 0.8}]
         via via1 $tx [expr {$tap_y + 0.5}]
         lappend terminals [list $net $tx [expr {$tap_y + 0.5}] m2 $name.gate 1]
@@ -406,16 +416,9 @@ set units {
     {0 1 vss vss} {1 1 vin t_plate} {2 1 vss vss}
     {0 2 v0 s_plate} {1 2 vss vss} {2 2 v0 s_plate}
 }
-array set gap_nets {}
-foreach u $units {
-    lassign $u column unit_row top bottom
-    foreach net [list $top $bottom] {
-        if {![info exists gap_nets($column)] || $net ni $gap_nets($column)} {
-            lappend gap_nets($column) $net
-        }
-    }
-}
-set gap_nets(3) {vin t_plate}
+
+# metal4 lines in the gap left of each column, a grounded one between the plates
+array set gap_nets {0 {v0 vss s_plate} 1 {vin vss t_plate} 2 {v0 vss s_plate} 3 {vin vss t_plate}}
 array set line_top {}
 
 proc raise_line {column net y} {
@@ -460,6 +463,9 @@ cap_unit 3 [expr {$cap_y0 + $row_pitch + $unit_side / 2.0 + 0.6}] $trim_side vin
 
 foreach column {0 1 2 3} {
     set gap [expr {$cap_x0 + $column * $unit_pitch}]
+    foreach key [array names line_top $column,*] {
+        raise_line $column vss $line_top($key)
+    }
     foreach net $gap_nets($column) {
         set line_x [expr {$gap + 2.2 + [lsearch $gap_nets($column) $net] * 1.0}]
         lappend terminals [list $net $line_x [expr {$line_top($column,$net) + 0.2}] m4 caps 0]
