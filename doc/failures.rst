@@ -111,6 +111,44 @@ Gain high by 5.6%
    besides C0, so the conversion gain was 67.6 instead of 64 (bin_a, tt, 92.4 ps). A 17 fF trim
    unit beside CF centres the gain at tt.
 
+Core layout
+-----------
+
+From DRC, LVS and extraction of the core (signoff/core.toml), and from bin_a and ramp_linearity
+on the extracted core where named.
+
+Metal1 area of narrow devices
+   The 0.3u devices of the delay chains came out of the kit's generator with source and drain
+   strips of 0.063 um2, under the 0.09 um2 of M1.d. Every strip now gets a 0.3u by 0.45u piece of
+   Metal1 on its far side from the gate.
+
+Gate vias against the strips
+   With the generator's own gate vias, the gate's Metal2 came within 0.12 um of the drain strip's
+   Metal2 on 0.5u devices (M2.b), and its larger Metal1 pad within 0.18 um of the strips on 0.3u
+   devices (M1.b). The generator now draws no gate via. Each gate pad gets a Metal1 finger and a
+   via 0.35 um beyond the pad.
+
+Via endcap at the row taps
+   The Metal2 from a tap via started at the via's centre, so one end had only the via's own
+   enclosure (M2.c1). Every stub that starts on a via now covers it by 0.15 um.
+
+Two n-wells too close
+   The n-well of the sampler's top switch (on vout) sat 1.4 um from the main n-well of its row,
+   under the 1.5 um of NBL.b. The gap is now 4 um.
+
+Trim plate tab
+   The top-plate tab of the 3.3u trim unit stood 0.57 um above its plate and left a 0.4 um wide
+   spur of TopMetal1 (TM1.a). The tab now stays within the plate.
+
+Gain low from wire coupling
+   In the first extracted core the tracks of a channel were sorted by name and every vertical
+   spine stood at the left edge, so vin ran beside vout, v0 and the tac plate. Their coupling
+   (20.5, 18.8 and 7.9 fF) adds to CF, and the ramp slope fell from 12.8 to 10.2 mV/ns. bin_a at tt
+   gave 107.2 ps, over the 105.47 ps limit. Spines now stand near their own terminals, vin, vout,
+   v0 and the tac plate are kept apart by a supply track or an empty one, the steering pair sits
+   at the integrator's end of its row, and a grounded line separates the plate lines of the
+   capacitor array. The coupling of vin fell to 5.8, 2.2 and 4.0 fF.
+
 Testbenches
 -----------
 
