@@ -103,40 +103,49 @@ proc gate_x {x info k} {
     return [expr {$x - [lindex $bbox 0] + $xgate + $k * $pitch}]
 }
 
-# source array: eight vbp and eight vbp_hi units interleaved about the slow unit
-set order {1 9 2 10 3 11 4 12 s 13 5 14 6 15 7 16 8}
-set sources {{sg13_lv_pmos 1 9 1 vdd vdd vdd}}
-set cascodes {}
-foreach unit $order {
+# source array: two rows of eight units and the slow unit, vbp (1 to 8) and vbp_hi (9 to 16)
+# interleaved, every pattern symmetric about the array's centre
+set dummy_source {sg13_lv_pmos 1 9 1 vdd vdd vdd}
+set dummy_cascode {sg13_lv_pmos 1 1 1 vdd vdd vdd}
+proc unit_pair {unit} {
+    global dummy_source dummy_cascode
     if {$unit eq "s"} {
-        lappend sources {sg13_lv_pmos 1 9 1 s_slow_cascode vbp vdd}
-        lappend cascodes {sg13_lv_pmos 1 1 1 s_slow_tail vbpc s_slow_cascode}
-    } else {
-        set gate [expr {$unit <= 8 ? "vbp" : "vbp_hi"}]
-        lappend sources [list sg13_lv_pmos 1 9 1 r_c$unit $gate vdd]
-        lappend cascodes [list sg13_lv_pmos 1 1 1 r_tail vbpc r_c$unit]
+        return [list {sg13_lv_pmos 1 9 1 s_slow_cascode vbp vdd} {sg13_lv_pmos 1 1 1 s_slow_tail vbpc s_slow_cascode}]
+    } elseif {$unit eq "d"} {
+        return [list $dummy_source $dummy_cascode]
     }
+    set gate [expr {$unit <= 8 ? "vbp" : "vbp_hi"}]
+    return [list [list sg13_lv_pmos 1 9 1 r_c$unit $gate vdd] [list sg13_lv_pmos 1 1 1 r_tail vbpc r_c$unit]]
 }
-lappend sources {sg13_lv_pmos 1 9 1 vdd vdd vdd}
-set rows {}
-row sources p 0 [list [list vdd {at 12.0} {*}$sources]]
 
-# cascodes below their own sources, so each drain reaches its cascode by a straight strap
-set placed [lindex $rows 0 3]
-set cascode_row {}
-foreach source $placed cascode [list {sg13_lv_pmos 1 1 1 vdd vdd vdd} {*}$cascodes {sg13_lv_pmos 1 1 1 vdd vdd vdd}] {
-    lassign $source x info
-    lassign $cascode model w l nf
-    set cinfo [device_cell $model $w $l $nf]
-    set drain [strip_x $x $info 0]
-    set at [expr {$drain - [strip_x 0 $cinfo 1]}]
-    lappend cascode_row [list at $at] $cascode
+# cascodes face their own sources, so each drain reaches its cascode by a straight strap
+proc array_rows {order} {
+    global rows
+    set sources {}
+    set cascodes {}
+    foreach unit [concat d $order d] {
+        lassign [unit_pair $unit] source cascode
+        lappend sources $source
+        lappend cascodes $cascode
+    }
+    set rows {}
+    row probe p 0 [list [list vdd {at 12.0} {*}$sources]]
+    set aligned {}
+    foreach placed [lindex $rows 0 3] cascode $cascodes {
+        lassign $placed x info
+        lassign $cascode model w l nf
+        set at [expr {[strip_x $x $info 0] - [strip_x 0 [device_cell $model $w $l $nf] 1]}]
+        lappend aligned [list at $at] $cascode
+    }
+    return [list [linsert $sources 0 {at 12.0}] $aligned]
 }
+lassign [array_rows {9 1 10 2 s 3 11 4 12}] upper_sources upper_cascodes
+lassign [array_rows {5 13 6 14 d 15 7 16 8}] lower_sources lower_cascodes
+set rows {}
 set jumper_nets {s_slow_cascode}
 foreach unit {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16} {
     lappend jumper_nets r_c$unit
 }
-set rows {}
 
 # steering
 set steering {
@@ -241,8 +250,10 @@ set n_devices {
 # rows from the bottom up
 row n_side n 1 [list [list vss {*}$n_devices]]
 row p_side p 0 [list [list vdd {*}$p_devices] [list vout {*}$vout_well]]
-row cascodes p 1 [list [list vdd {*}$steering {*}$cascode_row]]
-row sources p 0 [list [list vdd {at 12.0} {*}$sources]]
+row lower_sources p 1 [list [list vdd {*}$lower_sources]]
+row lower_cascodes p 0 [list [list vdd {*}$lower_cascodes]]
+row upper_cascodes p 1 [list [list vdd {*}$steering {*}$upper_cascodes]]
+row upper_sources p 0 [list [list vdd {*}$upper_sources]]
 
 # channel contents
 proc channel_add {channel net} {
