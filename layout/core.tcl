@@ -255,33 +255,59 @@ row lower_cascodes p 0 [list [list vdd {*}$lower_cascodes]]
 row upper_cascodes p 1 [list [list vdd {*}$steering {*}$upper_cascodes]]
 row upper_sources p 0 [list [list vdd {*}$upper_sources]]
 
-# channel contents
-proc channel_add {channel net} {
-    global channel_nets
+# capacitor array layout: C0 on the corners, CF in the centre, dummies between, trim beside
+set unit_pitch [expr {$unit_side + 1.2 + $unit_gap}]
+set row_pitch [expr {$unit_side + 1.2 + 2.0}]
+set cap_x0 4.0
+set units {
+    {0 0 v0 s_plate} {1 0 vss vss} {2 0 v0 s_plate}
+    {0 1 vss vss} {1 1 vin t_plate} {2 1 vss vss}
+    {0 2 v0 s_plate} {1 2 vss vss} {2 2 v0 s_plate}
+}
+
+# metal4 lines in the gap left of each column, a grounded one between the plates
+array set gap_nets {0 {v0 vss s_plate} 1 {vin vss t_plate} 2 {v0 vss s_plate} 3 {vin vss t_plate}}
+proc line_x {column net} {
+    global cap_x0 unit_pitch gap_nets
+    return [expr {$cap_x0 + $column * $unit_pitch + 2.2 + [lsearch $gap_nets($column) $net] * 1.0}]
+}
+
+# channel contents and the x of every terminal
+proc channel_add {channel net x} {
+    global channel_nets span
+    lappend span($channel,$net) $x
     if {![info exists channel_nets($channel)] || $net ni $channel_nets($channel)} {
         lappend channel_nets($channel) $net
     }
 }
 
 array set channel_nets {}
+array set span {}
+set channel_order {}
 foreach r $rows {
     lassign $r name kind flip placed wells
+    lappend channel_order {*}[expr {$flip ? [list $name.gate $name.sd] : [list $name.sd $name.gate]}]
     foreach p $placed {
         lassign $p x info d g s nf
-        channel_add $name.gate $g
+        for {set k 0} {$k < $nf} {incr k} {
+            channel_add $name.gate $g [gate_x $x $info $k]
+        }
         for {set k 0} {$k <= $nf} {incr k} {
             set net [expr {$k % 2 ? $s : $d}]
             if {$net ni $jumper_nets} {
-                channel_add $name.sd $net
+                channel_add $name.sd $net [strip_x $x $info $k]
             }
         }
     }
     foreach w $wells {
-        channel_add $name.gate [lindex $w 0]
+        channel_add $name.gate [lindex $w 0] [expr {[lindex $w 1] + 0.8}]
     }
 }
-foreach net {v0 s_plate vin t_plate vss} {
-    channel_add caps $net
+lappend channel_order caps
+foreach column {0 1 2 3} {
+    foreach net $gap_nets($column) {
+        channel_add caps $net [line_x $column $net]
+    }
 }
 # nets that set the gain keep a supply track or an empty one between them and their neighbours
 set sensitive {vin vout v0 t_plate}
@@ -310,11 +336,106 @@ foreach channel [array names channel_nets] {
     set channel_nets($channel) [order_channel $channel_nets($channel)]
 }
 
-proc place_channel {channel} {
-    global y channel_y channel_nets track_pitch
-    set y [expr {$y + 0.8}]
+# spines on metal4 for every net that leaves its channel, and for every port
+set ports {vdd vss vbp vbp_hi vbpc vbnc vbpl vbplc vref ramp_on rst smp rd vout v0}
+array set net_channels {}
+foreach channel $channel_order {
     foreach net $channel_nets($channel) {
-        set channel_y($channel,$net) $y
+        if {$net ne ""} {
+            lappend net_channels($net) [lsearch $channel_order $channel]
+        }
+    }
+}
+set spine_nets {}
+foreach net [lsort [array names net_channels]] {
+    if {[llength $net_channels($net)] > 1 || $net in $ports} {
+        lappend spine_nets $net
+    }
+}
+
+# each spine as near the middle of its own terminals as the others let it
+set occupied {}
+foreach column {0 1 2 3} {
+    foreach net $gap_nets($column) {
+        lappend occupied [list [line_x $column $net] [llength $channel_order] 1e9 0]
+    }
+}
+proc spine_free {x y0 y1 loud} {
+    global occupied spine_pitch
+    foreach o $occupied {
+        lassign $o ox oy0 oy1 oloud
+        if {abs($x - $ox) < $spine_pitch * (1 + $loud + $oloud) && $y0 <= $oy1 && $oy0 <= $y1} {
+            return 0
+        }
+    }
+    return 1
+}
+set ordered [concat [lmap net $spine_nets {expr {$net in $sensitive ? $net : [continue]}}] \
+    [lmap net $spine_nets {expr {$net in $sensitive ? [continue] : $net}}]]
+array set spine_x {}
+foreach net $ordered {
+    set xs {}
+    foreach key [array names span *,$net] {
+        lappend xs {*}$span($key)
+    }
+    set xs [lsort -real $xs]
+    set middle [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / 0.05) * 0.05}]
+    set ys [lsort -integer $net_channels($net)]
+    set y0 [lindex $ys 0]
+    set y1 [lindex $ys end]
+    set loud [expr {$net in $sensitive}]
+    for {set k 0} {$k < 400} {incr k} {
+        set x [expr {$middle + ($k % 2 ? -1 : 1) * (($k + 1) / 2) * $spine_pitch / 2}]
+        if {[spine_free $x $y0 $y1 $loud]} {
+            break
+        }
+    }
+    set spine_x($net) $x
+    lappend occupied [list $x $y0 $y1 $loud]
+    foreach key [array names span *,$net] {
+        lappend span($key) $x
+    }
+}
+
+# quiet tracks share a height where their spans leave room; the others keep their own
+proc pack_channel {channel} {
+    global channel_nets span sensitive
+    set quiet {}
+    set slots {}
+    foreach net $channel_nets($channel) {
+        if {$net eq "" || $net in $sensitive || $net in {vdd vss}} {
+            lappend slots [list $net]
+        } else {
+            set xs [lsort -real $span($channel,$net)]
+            lappend quiet [list $net [lindex $xs 0] [lindex $xs end]]
+        }
+    }
+    set heights {}
+    foreach item [lsort -real -index 1 $quiet] {
+        lassign $item net left right
+        set placed 0
+        for {set i 0} {$i < [llength $heights]} {incr i} {
+            lassign [lindex $heights $i] nets end
+            if {$left > $end + 1.0} {
+                lset heights $i [list [concat $nets [list $net]] $right]
+                set placed 1
+                break
+            }
+        }
+        if {!$placed} {
+            lappend heights [list [list $net] $right]
+        }
+    }
+    return [concat [lmap height $heights {lindex $height 0}] $slots]
+}
+
+proc place_channel {channel} {
+    global y channel_y track_pitch
+    set y [expr {$y + 0.8}]
+    foreach slot [pack_channel $channel] {
+        foreach net $slot {
+            set channel_y($channel,$net) $y
+        }
         set y [expr {$y + $track_pitch}]
     }
     set y [expr {$y + 0.5}]
@@ -419,17 +540,6 @@ foreach r $rows ry $row_y {
 }
 
 # capacitor array: C0 on the corners, CF in the centre, dummies between, trim beside
-set unit_pitch [expr {$unit_side + 1.2 + $unit_gap}]
-set row_pitch [expr {$unit_side + 1.2 + 2.0}]
-set cap_x0 4.0
-set units {
-    {0 0 v0 s_plate} {1 0 vss vss} {2 0 v0 s_plate}
-    {0 1 vss vss} {1 1 vin t_plate} {2 1 vss vss}
-    {0 2 v0 s_plate} {1 2 vss vss} {2 2 v0 s_plate}
-}
-
-# metal4 lines in the gap left of each column, a grounded one between the plates
-array set gap_nets {0 {v0 vss s_plate} 1 {vin vss t_plate} 2 {v0 vss s_plate} 3 {vin vss t_plate}}
 array set line_top {}
 
 proc raise_line {column net y} {
@@ -481,61 +591,6 @@ foreach column {0 1 2 3} {
         set line_x [expr {$gap + 2.2 + [lsearch $gap_nets($column) $net] * 1.0}]
         lappend terminals [list $net $line_x [expr {$line_top($column,$net) + 0.2}] m4 caps 0]
     }
-}
-
-# spines on metal4 for every net that leaves its channel, and for every port
-set ports {vdd vss vbp vbp_hi vbpc vbnc vbpl vbplc vref ramp_on rst smp rd vout v0}
-array set net_channels {}
-foreach channel [array names channel_nets] {
-    foreach net $channel_nets($channel) {
-        if {$net ne ""} {
-            lappend net_channels($net) $channel
-        }
-    }
-}
-set spine_nets {}
-foreach net [lsort [array names net_channels]] {
-    if {[llength $net_channels($net)] > 1 || $net in $ports} {
-        lappend spine_nets $net
-    }
-}
-
-# each spine as near the middle of its own terminals as the others let it
-set occupied {}
-foreach t $terminals {
-    lassign $t net x ty layer channel
-    if {$layer eq "m4"} {
-        lappend occupied [list $x [expr {$channel_y($channel,$net) - 1.0}] 1e9 0]
-    }
-}
-proc spine_free {x y0 y1 loud} {
-    global occupied spine_pitch
-    foreach o $occupied {
-        lassign $o ox oy0 oy1 oloud
-        if {abs($x - $ox) < $spine_pitch * (1 + $loud + $oloud) && $y0 < $oy1 + 0.5 && $oy0 < $y1 + 0.5} {
-            return 0
-        }
-    }
-    return 1
-}
-set ordered [concat [lmap net $spine_nets {expr {$net in $sensitive ? $net : [continue]}}] \
-    [lmap net $spine_nets {expr {$net in $sensitive ? [continue] : $net}}]]
-array set spine_x {}
-foreach net $ordered {
-    set xs [lsort -real [lmap t $terminals {expr {[lindex $t 0] eq $net ? [lindex $t 1] : [continue]}}]]
-    set middle [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / 0.05) * 0.05}]
-    set ys [lsort -real [lmap channel $net_channels($net) {set channel_y($channel,$net)}]]
-    set y0 [lindex $ys 0]
-    set y1 [lindex $ys end]
-    set loud [expr {$net in $sensitive}]
-    for {set k 0} {$k < 400} {incr k} {
-        set x [expr {$middle + ($k % 2 ? -1 : 1) * (($k + 1) / 2) * $spine_pitch / 2}]
-        if {[spine_free $x $y0 $y1 $loud]} {
-            break
-        }
-    }
-    set spine_x($net) $x
-    lappend occupied [list $x $y0 $y1 $loud]
 }
 
 # stubs from every terminal to its own track
