@@ -1,5 +1,3 @@
-# run from the project root: magic -dnull -noconsole -rcfile <kit magicrc> layout/core.tcl
-
 # trim capacitor, square side in um
 set trim_side 3.3
 
@@ -58,10 +56,9 @@ proc device_cell {model w l nf} {
     return $cell_of($key)
 }
 
-# terminals: net x y layer channel
+# terminals: net x y layer channel cover
 set terminals {}
 set jumpers {}
-set cap_shapes {}
 
 # one row of devices; a segment is {well_net device ...}, a device is {model w l nf d g s}
 proc row {name kind flip segments} {
@@ -92,7 +89,7 @@ proc row {name kind flip segments} {
     lappend rows [list $name $kind $flip $placed $wells $height]
 }
 
-# x of the first strip of a device placed with its left edge at x
+# x of strip k and of gate k of a device placed with its left edge at x
 proc strip_x {x info k} {
     lassign $info name bbox x0 pitch
     return [expr {$x - [lindex $bbox 0] + $x0 + $k * $pitch}]
@@ -255,7 +252,7 @@ row lower_cascodes p 0 [list [list vdd {*}$lower_cascodes]]
 row upper_cascodes p 1 [list [list vdd {*}$steering {*}$upper_cascodes]]
 row upper_sources p 0 [list [list vdd {*}$upper_sources]]
 
-# capacitor array layout: C0 on the corners, CF in the centre, dummies between, trim beside
+# capacitor array: C0 on the corners, CF in the centre, dummies between, trim beside
 set unit_pitch [expr {$unit_side + 1.2 + $unit_gap}]
 set row_pitch [expr {$unit_side + 1.2 + 2.0}]
 set cap_x0 4.0
@@ -511,7 +508,6 @@ foreach r $rows ry $row_y {
             lappend terminals [list $g $tx $ty m2 $name.gate 1]
         }
     }
-    set top [expr {$base + $height}]
     foreach w $wells {
         lassign $w net x0 x1
         if {$kind eq "p"} {
@@ -539,7 +535,7 @@ foreach r $rows ry $row_y {
     }
 }
 
-# capacitor array: C0 on the corners, CF in the centre, dummies between, trim beside
+# capacitor units and their tabs
 array set line_top {}
 
 proc raise_line {column net y} {
@@ -550,24 +546,23 @@ proc raise_line {column net y} {
 }
 
 proc cap_unit {column center_y side top bottom} {
-    global unit_pitch unit_gap cap_x0 gap_nets line_top
+    global unit_pitch unit_gap cap_x0
     set left [expr {$cap_x0 + $unit_gap + $column * $unit_pitch}]
     set half [expr {$side / 2.0 + 0.6}]
     set cell [magic::gencell_makecell sg13g2::cap_cmim w $side l $side]
     load core
     box values $left [expr {$center_y - $half}] $left [expr {$center_y - $half}]
     getcell $cell
-    set gap [expr {$left - $unit_gap}]
 
     # bottom plate tab on metal5
-    set line_x [expr {$gap + 2.2 + [lsearch $gap_nets($column) $bottom] * 1.0}]
+    set line_x [line_x $column $bottom]
     set tab_y [expr {$center_y - min(3.0, $side / 2.0 - 0.15)}]
     rect metal5 [expr {$line_x - 0.3}] [expr {$tab_y - 0.3}] [expr {$left + 0.3}] [expr {$tab_y + 0.3}]
     via via4 $line_x $tab_y
     raise_line $column $bottom $tab_y
 
     # top plate tab on the top metal, down through an island of metal5
-    set line_x [expr {$gap + 2.2 + [lsearch $gap_nets($column) $top] * 1.0}]
+    set line_x [line_x $column $top]
     set tab_y [expr {$center_y + min(3.0, $side / 2.0 - 1.02)}]
     rect metal6 [expr {$line_x - 0.82}] [expr {$tab_y - 0.82}] [expr {$left + 1.2}] [expr {$tab_y + 0.82}]
     rect metal5 [expr {$line_x - 0.4}] [expr {$tab_y - 0.4}] [expr {$line_x + 0.4}] [expr {$tab_y + 0.4}]
@@ -583,13 +578,11 @@ foreach u $units {
 cap_unit 3 [expr {$cap_y0 + $row_pitch + $unit_side / 2.0 + 0.6}] $trim_side vin t_plate
 
 foreach column {0 1 2 3} {
-    set gap [expr {$cap_x0 + $column * $unit_pitch}]
     foreach key [array names line_top $column,*] {
         raise_line $column vss $line_top($key)
     }
     foreach net $gap_nets($column) {
-        set line_x [expr {$gap + 2.2 + [lsearch $gap_nets($column) $net] * 1.0}]
-        lappend terminals [list $net $line_x [expr {$line_top($column,$net) + 0.2}] m4 caps 0]
+        lappend terminals [list $net [line_x $column $net] [expr {$line_top($column,$net) + 0.2}] m4 caps 0]
     }
 }
 

@@ -32,4 +32,4 @@ while not layers.at_end():
     layers.next()
 
 view.zoom_fit()
-view.save_image(png, 1200, 900)
+view.save_image(png, 800, 1000)
