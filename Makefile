@@ -26,7 +26,7 @@ build/xschem/%.spice: xschem/%.sch
 CORE_LEAVES := ramp_source tac sampler
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-core: build/core/core.spice
+core: build/core/core.spice build/core/bias_fixture.spice
 
 build/core/core.spice: $(CORE_LEAVES:%=build/xschem/%.spice) spice/core.spice
 	@mkdir -p $(@D)
@@ -34,6 +34,12 @@ build/core/core.spice: $(CORE_LEAVES:%=build/xschem/%.spice) spice/core.spice
 	  sed -n -e 's/^\*\*\.subckt /.subckt /p' -e 's/^\*\*\.ends/.ends/p' \
 	    -e '/^[^*.]/p' build/xschem/$$leaf.spice; done; \
 	  sed -e '1d' spice/core.spice; } > $@
+
+# the bias tree's schematic under its own name, as the fixture of the core's own testbench
+build/core/bias_fixture.spice: build/xschem/bias.spice
+	@mkdir -p $(@D)
+	sed -n -e 's/^\*\*\.subckt bias /.subckt bias_fixture /p' -e 's/^\*\*\.ends/.ends/p' \
+	  -e '/^[^*.]/p' $< > $@
 
 layout: build/layout/core.gds
 
