@@ -308,14 +308,20 @@ foreach column {0 1 2 3} {
 }
 # nets that set the gain keep a supply track or an empty one between them and their neighbours
 set sensitive {vin vout v0 t_plate}
+
+# the steering tails stay bare, because their charge at each switch bends the ramp
+set lonely {r_tail s_slow_tail}
 proc order_channel {nets} {
-    global sensitive
+    global sensitive lonely
     set quiet {}
     set loud {}
+    set bare {}
     set supplies {}
     foreach net [lsort $nets] {
         if {$net in $sensitive} {
             lappend loud $net
+        } elseif {$net in $lonely} {
+            lappend bare $net
         } elseif {$net in {vdd vss}} {
             lappend supplies $net
         } else {
@@ -326,6 +332,9 @@ proc order_channel {nets} {
     foreach net $loud {
         set supplies [lassign $supplies separator]
         lappend result $separator $net
+    }
+    foreach net $bare {
+        lappend result "" $net ""
     }
     return [concat $result $supplies]
 }
@@ -396,11 +405,11 @@ foreach net $ordered {
 
 # quiet tracks share a height where their spans leave room; the others keep their own
 proc pack_channel {channel} {
-    global channel_nets span sensitive
+    global channel_nets span sensitive lonely
     set quiet {}
     set slots {}
     foreach net $channel_nets($channel) {
-        if {$net eq "" || $net in $sensitive || $net in {vdd vss}} {
+        if {$net eq "" || $net in $sensitive || $net in $lonely || $net in {vdd vss}} {
             lappend slots [list $net]
         } else {
             set xs [lsort -real $span($channel,$net)]
