@@ -149,6 +149,15 @@ Gain low from wire coupling
    at the integrator's end of its row, and a grounded line separates the plate lines of the
    capacitor array. The coupling of vin fell to 5.8, 2.2 and 4.0 fF.
 
+Sampled ramp bent by the steering tail
+   On the extracted core the 16 sampled ramps of ramp_linearity (tt) stepped from 9.75 to
+   9.91 mV per 0.8 ns instead of a steady 10.23, and the error grew from 0.034 to 0.184 LSB. The
+   tail of the fast steering pair carried 45 fF of wiring, 23 fF of it to a vdd track beside it,
+   and its charge at each switch is drawn from the ramp while the tail settles. With the tail's
+   coupling taken out of the extracted netlist, a ramp-only testbench on the core fell from 0.173
+   to 0.039 LSB. Both steering tails now have an empty track on each side, the tail carries
+   36 fF, and the ramp-only testbench gives 0.068 LSB.
+
 Testbenches
 -----------
 
