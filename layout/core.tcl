@@ -252,18 +252,28 @@ row lower_cascodes p 0 [list [list vdd {*}$lower_cascodes]]
 row upper_cascodes p 1 [list [list vdd {*}$steering {*}$upper_cascodes]]
 row upper_sources p 0 [list [list vdd {*}$upper_sources]]
 
-# capacitor array: C0 on the corners, CF in the centre, dummies between, trim beside
+# capacitor array: C0 on the corners, CF in the centre, dummies between, all in a ring of
+# dummies; the trim takes the ring's place beside CF
 set unit_pitch [expr {$unit_side + 1.2 + $unit_gap}]
 set row_pitch [expr {$unit_side + 1.2 + 2.0}]
 set cap_x0 4.0
 set units {
-    {0 0 v0 s_plate} {1 0 vss vss} {2 0 v0 s_plate}
-    {0 1 vss vss} {1 1 vin t_plate} {2 1 vss vss}
-    {0 2 v0 s_plate} {1 2 vss vss} {2 2 v0 s_plate}
+    {1 1 v0 s_plate} {2 1 vss vss} {3 1 v0 s_plate}
+    {1 2 vss vss} {2 2 vin t_plate} {3 2 vss vss}
+    {1 3 v0 s_plate} {2 3 vss vss} {3 3 v0 s_plate}
+}
+foreach column {0 1 2 3 4} {
+    foreach unit_row {0 1 2 3 4} {
+        if {$column in {0 4} || $unit_row in {0 4}} {
+            if {$column != 4 || $unit_row != 2} {
+                lappend units [list $column $unit_row vss vss]
+            }
+        }
+    }
 }
 
 # metal4 lines in the gap left of each column, a grounded one between the plates
-array set gap_nets {0 {v0 vss s_plate} 1 {vin vss t_plate} 2 {v0 vss s_plate} 3 {vin vss t_plate}}
+array set gap_nets {0 {vss} 1 {v0 vss s_plate} 2 {vin vss t_plate} 3 {v0 vss s_plate} 4 {vin vss t_plate}}
 proc line_x {column net} {
     global cap_x0 unit_pitch gap_nets
     return [expr {$cap_x0 + $column * $unit_pitch + 2.2 + [lsearch $gap_nets($column) $net] * 1.0}]
@@ -301,7 +311,7 @@ foreach r $rows {
     }
 }
 lappend channel_order caps
-foreach column {0 1 2 3} {
+foreach column {0 1 2 3 4} {
     foreach net $gap_nets($column) {
         channel_add caps $net [line_x $column $net]
     }
@@ -361,7 +371,7 @@ foreach net [lsort [array names net_channels]] {
 
 # each spine as near the middle of its own terminals as the others let it
 set occupied {}
-foreach column {0 1 2 3} {
+foreach column {0 1 2 3 4} {
     foreach net $gap_nets($column) {
         lappend occupied [list [line_x $column $net] [llength $channel_order] 1e9 0]
     }
@@ -584,9 +594,9 @@ foreach u $units {
     lassign $u column unit_row top bottom
     cap_unit $column [expr {$cap_y0 + $unit_row * $row_pitch + $unit_side / 2.0 + 0.6}] $unit_side $top $bottom
 }
-cap_unit 3 [expr {$cap_y0 + $row_pitch + $unit_side / 2.0 + 0.6}] $trim_side vin t_plate
+cap_unit 4 [expr {$cap_y0 + 2 * $row_pitch + $unit_side / 2.0 + 0.6}] $trim_side vin t_plate
 
-foreach column {0 1 2 3} {
+foreach column {0 1 2 3 4} {
     foreach key [array names line_top $column,*] {
         raise_line $column vss $line_top($key)
     }
