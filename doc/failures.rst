@@ -147,7 +147,8 @@ Gain low from wire coupling
    gave 107.2 ps, over the 105.47 ps limit. Spines now stand near their own terminals, vin, vout,
    v0 and the tac plate are kept apart by a supply track or an empty one, the steering pair sits
    at the integrator's end of its row, and a grounded line separates the plate lines of the
-   capacitor array. The coupling of vin fell to 5.8, 2.2 and 4.0 fF.
+   capacitor array. The coupling of vin fell to 3.3, 2.5 and 3.0 fF, and bin_a at tt gives
+   96.6 ps.
 
 Sampled ramp bent by the steering tail
    On the extracted core the 16 sampled ramps of ramp_linearity (tt) stepped from 9.75 to
@@ -156,7 +157,7 @@ Sampled ramp bent by the steering tail
    and its charge at each switch is drawn from the ramp while the tail settles. With the tail's
    coupling taken out of the extracted netlist, a ramp-only testbench on the core fell from 0.173
    to 0.039 LSB. Both steering tails now have an empty track on each side, the tail carries
-   36 fF, and the ramp-only testbench gives 0.068 LSB.
+   36 fF, the ramp-only testbench gives 0.068 LSB and ramp_linearity 0.079 LSB.
 
 Testbenches
 -----------
