@@ -316,6 +316,7 @@ foreach column {0 1 2 3 4} {
         channel_add caps $net [line_x $column $net]
     }
 }
+
 # nets that set the gain keep a supply track or an empty one between them and their neighbours
 set sensitive {vin vout v0 t_plate}
 
