@@ -11,7 +11,7 @@ iref vdd iref 5u
 vrange range_src 0 pwl(0 0 1u 0 1.0001u {vdd_dig} 8u {vdd_dig} 8.0001u 0)
 rrange range_src range_q 1k
 
-xbias vdd 0 iref range_q vbp vbp_hi vbpc vbnc vbpl vbplc vref bias
+xbias vdd 0 iref range_q vbp vbp_hi vbpc vbnc vbpl vbplc vref vbnp bias
 
 * ramp source: 8 units on vbp, 8 on vbp_hi, one slow unit on vbp
 vsink sink 0 0.35

@@ -10,6 +10,13 @@ comparator offset, decision time, supply current, clear and kickback
 vana vdd 0 {vdd}
 vdig vdd_dig 0 {vdd_dig}
 
+* preamplifier and timer bias from the bias tree, on its own supply
+vbias vdd_bias 0 {vdd}
+iref vdd_bias iref 5u
+rrange range_q 0 1k
+xbias vdd_bias 0 iref range_q vbp vbp_hi vbpc vbnc vbpl vbplc vref_tree vbnp bias
+cw_vbnp vbnp 0 10f
+
 * clock through the kit clock gate, stopped low at tstop
 vclock clock_raw 0 pulse(0 {vdd_dig} 2n 60p 60p 3.065n 6.25n)
 venable enable 0 pwl(0 {vdd_dig} {tstop} {vdd_dig} {tstop + 100p} 0)
@@ -24,7 +31,7 @@ vinp inp_source 0 pwl(0 {0.55 + vlo} {tstart} {0.55 + vlo} {tstart + tramp} {0.5
 rinp inp_source inp 500
 cinp inp 0 1.2p
 
-xdut vdd 0 clk inp inn out comparator
+xdut vdd 0 clk inp inn out vbnp comparator
 
 * the logic reads out through one buffer
 xread cmp_out out vdd_dig 0 sg13g2_buf_1
@@ -50,8 +57,8 @@ rinn_kick ref_source innk 5k
 cinn_kick innk 0 2p
 rinn_hold ref_source innr 5k
 cinn_hold innr 0 2p
-xkick vdd_kick 0 kick_clk inpk innk outk comparator
-xhold vdd_kick 0 hold_clk inpr innr outr comparator
+xkick vdd_kick 0 kick_clk inpk innk outk vbnp comparator
+xhold vdd_kick 0 hold_clk inpr innr outr vbnp comparator
 xkick_read kick_read outk vdd_dig 0 sg13g2_buf_1
 xhold_read hold_read outr vdd_dig 0 sg13g2_buf_1
 

@@ -20,7 +20,7 @@ xcap cap_top 0 cap_cmim w=14u l=14u m=1
 * bias tree shared by every block, as in bustac
 iref vdd iref 5u
 rrange range_q 0 1k
-xbias vdd 0 iref range_q vbp vbp_hi vbpc vbnc vbpl vbplc vref bias
+xbias vdd 0 iref range_q vbp vbp_hi vbpc vbnc vbpl vbplc vref vbnp bias
 cw_vbp vbp 0 20f
 cw_vbp_hi vbp_hi 0 10f
 cw_vbpc vbpc 0 20f
@@ -28,6 +28,7 @@ cw_vbnc vbnc 0 5f
 cw_vbpl vbpl 0 5f
 cw_vbplc vbplc 0 5f
 cw_vref vref 0 20f
+cw_vbnp vbnp 0 10f
 
 * fast current into vin held at the integrator input level
 rramp vdd_dig ramp_on 1k
@@ -69,7 +70,7 @@ cw_vout_reset vout_reset 0 12f
 * through integration, because with clk high at dc the latch settles with the pair in triode
 rclk vdd_dig clk_high 1k
 vdiff inp vref 0 ac 1
-xcmp vdd 0 clk_high inp vref out comparator
+xcmp vdd 0 clk_high inp vref out vbnp comparator
 cout out 0 2f
 vdrain drain 0 {vdd - 0.25}
 vsense_p drain xcmp.xp 0
@@ -81,7 +82,7 @@ hsense_n pair sense_p vsense_n -1
 vclk clock_src 0 pwl(0 0 2n 0 2.05n {vdd_dig} 5n {vdd_dig} 5.05n 0)
 rclock clock_src clock 1k
 vtilt inp_clocked vref 1m
-xcmp_clocked vdd 0 clock inp_clocked vref out_clocked comparator
+xcmp_clocked vdd 0 clock inp_clocked vref out_clocked vbnp comparator
 cout_clocked out_clocked 0 2f
 
 

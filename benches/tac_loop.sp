@@ -11,7 +11,7 @@ rrange range_q 0 1k
 * track
 vrst_t rst_src_t 0 0
 iref_ta vdd iref_ta 5u
-xbias_ta vdd 0 iref_ta range_q vbp_ta vbp_hi_ta vbpc_ta vbnc_ta vbpl_ta vbplc_ta vref_ta bias
+xbias_ta vdd 0 iref_ta range_q vbp_ta vbp_hi_ta vbpc_ta vbnc_ta vbpl_ta vbplc_ta vref_ta vbnp_ta bias
 rrst_ta rst_src_t rst_ta 1k
 xtac_ta vdd 0 vbnc_ta vbpl_ta vbplc_ta vref_ta rst_ta vin_ta vout_ta tac
 xc0_ta0 vout_ta 0 cap_cmim w=14u l=14u m=1
@@ -22,7 +22,7 @@ lb_ta vout_ta dc_ta 1g
 vs_ta dc_ta vin_ta dc 0
 itest_ta 0 vin_ta dc 0 ac 1
 iref_tb vdd iref_tb 5u
-xbias_tb vdd 0 iref_tb range_q vbp_tb vbp_hi_tb vbpc_tb vbnc_tb vbpl_tb vbplc_tb vref_tb bias
+xbias_tb vdd 0 iref_tb range_q vbp_tb vbp_hi_tb vbpc_tb vbnc_tb vbpl_tb vbplc_tb vref_tb vbnp_tb bias
 rrst_tb rst_src_t rst_tb 1k
 xtac_tb vdd 0 vbnc_tb vbpl_tb vbplc_tb vref_tb rst_tb vin_tb vout_tb tac
 xc0_tb0 vout_tb 0 cap_cmim w=14u l=14u m=1
@@ -36,14 +36,14 @@ itest_tb 0 vout_tb dc 0 ac 1
 * hold
 vrst_h rst_src_h 0 0
 iref_ha vdd iref_ha 5u
-xbias_ha vdd 0 iref_ha range_q vbp_ha vbp_hi_ha vbpc_ha vbnc_ha vbpl_ha vbplc_ha vref_ha bias
+xbias_ha vdd 0 iref_ha range_q vbp_ha vbp_hi_ha vbpc_ha vbnc_ha vbpl_ha vbplc_ha vref_ha vbnp_ha bias
 rrst_ha rst_src_h rst_ha 1k
 xtac_ha vdd 0 vbnc_ha vbpl_ha vbplc_ha vref_ha rst_ha vin_ha vout_ha tac
 lb_ha vout_ha dc_ha 1g
 vs_ha dc_ha vin_ha dc 0
 itest_ha 0 vin_ha dc 0 ac 1
 iref_hb vdd iref_hb 5u
-xbias_hb vdd 0 iref_hb range_q vbp_hb vbp_hi_hb vbpc_hb vbnc_hb vbpl_hb vbplc_hb vref_hb bias
+xbias_hb vdd 0 iref_hb range_q vbp_hb vbp_hi_hb vbpc_hb vbnc_hb vbpl_hb vbplc_hb vref_hb vbnp_hb bias
 rrst_hb rst_src_h rst_hb 1k
 xtac_hb vdd 0 vbnc_hb vbpl_hb vbplc_hb vref_hb rst_hb vin_hb vout_hb tac
 lb_hb vout_hb dc_hb 1g
@@ -53,14 +53,14 @@ itest_hb 0 vout_hb dc 0 ac 1
 * reset
 vrst_r rst_src_r 0 {vdd_dig}
 iref_ra vdd iref_ra 5u
-xbias_ra vdd 0 iref_ra range_q vbp_ra vbp_hi_ra vbpc_ra vbnc_ra vbpl_ra vbplc_ra vref_ra bias
+xbias_ra vdd 0 iref_ra range_q vbp_ra vbp_hi_ra vbpc_ra vbnc_ra vbpl_ra vbplc_ra vref_ra vbnp_ra bias
 rrst_ra rst_src_r rst_ra 1k
 xtac_ra vdd 0 vbnc_ra vbpl_ra vbplc_ra vref_ra rst_ra vin_ra vout_ra tac
 lb_ra vout_ra dc_ra 1g
 vs_ra dc_ra vin_ra dc 0
 itest_ra 0 vin_ra dc 0 ac 1
 iref_rb vdd iref_rb 5u
-xbias_rb vdd 0 iref_rb range_q vbp_rb vbp_hi_rb vbpc_rb vbnc_rb vbpl_rb vbplc_rb vref_rb bias
+xbias_rb vdd 0 iref_rb range_q vbp_rb vbp_hi_rb vbpc_rb vbnc_rb vbpl_rb vbplc_rb vref_rb vbnp_rb bias
 rrst_rb rst_src_r rst_rb 1k
 xtac_rb vdd 0 vbnc_rb vbpl_rb vbplc_rb vref_rb rst_rb vin_rb vout_rb tac
 lb_rb vout_rb dc_rb 1g

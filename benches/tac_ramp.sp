@@ -4,7 +4,7 @@ vdd vdd 0 {vdd}
 iref vdd iref 5u
 rrange range_q 0 1k
 
-xbias vdd 0 iref range_q vbp vbp_hi vbpc vbnc vbpl vbplc vref bias
+xbias vdd 0 iref range_q vbp vbp_hi vbpc vbnc vbpl vbplc vref vbnp bias
 xtac vdd 0 vbnc vbpl vbplc vref rst vin vout tac
 
 * c0 as four unit capacitors on vout

@@ -3,9 +3,9 @@
 .include core.spice
 
 .subckt bustac vdd vss iref range_q ramp_on rst smp rd clk_cmp cmp_out
-xbias vdd vss iref range_q vbp vbp_hi vbpc vbnc vbpl vbplc vref bias
+xbias vdd vss iref range_q vbp vbp_hi vbpc vbnc vbpl vbplc vref vbnp bias
 xcore vdd vss vbp vbp_hi vbpc vbnc vbpl vbplc vref ramp_on rst smp rd vout v0 core
-xcmp vdd vss clk_cmp v0 vref cmp_out comparator
+xcmp vdd vss clk_cmp v0 vref cmp_out vbnp comparator
 
 * estimated wire loads on the bias and reference lines
 cw_vbp vbp vss 20f
@@ -15,4 +15,5 @@ cw_vbnc vbnc vss 5f
 cw_vbpl vbpl vss 5f
 cw_vbplc vbplc vss 5f
 cw_vref vref vss 20f
+cw_vbnp vbnp vss 10f
 .ends bustac

@@ -26,6 +26,8 @@ C {opin.sym} -1200 -40 0 0 {name=p10 lab=vbplc}
 C {lab_pin.sym} -1200 -40 0 0 {name=l10 lab=vbplc}
 C {opin.sym} -1200 0 0 0 {name=p11 lab=vref}
 C {lab_pin.sym} -1200 0 0 0 {name=l11 lab=vref}
+C {opin.sym} -1200 40 0 0 {name=p12 lab=vbnp}
+C {lab_pin.sym} -1200 40 0 0 {name=l164 lab=vbnp}
 T {reference mirror} -40 -920 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -800 0 0 {name=MN0 w=0.5u l=4u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -830 0 1 {name=l12 lab=iref}
@@ -54,7 +56,7 @@ C {lab_pin.sym} 1300 -830 0 1 {name=l28 lab=vbplc}
 C {lab_pin.sym} 1260 -800 0 0 {name=l29 lab=iref}
 C {lab_pin.sym} 1300 -770 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 1300 -800 0 1 {name=l31 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -800 0 0 {name=MN6 w=0.5u l=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -800 0 0 {name=MN6 w=0.5u l=4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -830 0 1 {name=l32 lab=vmirror}
 C {lab_pin.sym} 1580 -800 0 0 {name=l33 lab=iref}
 C {lab_pin.sym} 1620 -770 0 1 {name=l34 lab=vss}
@@ -187,39 +189,39 @@ C {lab_pin.sym} 660 930 0 1 {name=l125 lab=vbplc}
 C {lab_pin.sym} 620 900 0 0 {name=l126 lab=vbplc}
 C {lab_pin.sym} 660 900 0 1 {name=l127 lab=vdd}
 T {reference voltage} -40 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=MVR w=1u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=MVR w=1u l=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 1 {name=l128 lab=vdd}
 C {lab_pin.sym} 20 1330 0 1 {name=l129 lab=vmirror}
 C {lab_pin.sym} -20 1300 0 0 {name=l130 lab=vmirror}
 C {lab_pin.sym} 20 1300 0 1 {name=l131 lab=vdd}
 T {own mirror, because vbpl carries the integrator load steps} 60 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 1300 0 0 {name=MVS w=2u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 1300 0 0 {name=MVS w=2u l=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 1270 0 1 {name=l132 lab=vdd}
 C {lab_pin.sym} 340 1330 0 1 {name=l133 lab=vgate}
 C {lab_pin.sym} 300 1300 0 0 {name=l134 lab=vmirror}
 C {lab_pin.sym} 340 1300 0 1 {name=l135 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1300 0 0 {name=MVD w=10u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 1300 0 0 {name=MVD w=20u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 1270 0 1 {name=l136 lab=vgate}
 C {lab_pin.sym} 620 1300 0 0 {name=l137 lab=vgate}
 C {lab_pin.sym} 660 1330 0 1 {name=l138 lab=vtop}
 C {lab_pin.sym} 660 1300 0 1 {name=l139 lab=vss}
-C {sg13g2_pr/rppd.sym} 960 1300 0 0 {name=RV1 w=0.5u l=388u b=0 m=1 model=rppd spiceprefix=X body=vss}
+C {sg13g2_pr/rppd.sym} 960 1300 0 0 {name=RV1 w=0.5u l=194u b=0 m=1 model=rppd spiceprefix=X body=vss}
 C {lab_pin.sym} 960 1270 0 0 {name=l140 lab=vtop}
 C {lab_pin.sym} 960 1330 0 0 {name=l141 lab=vbnc}
-C {sg13g2_pr/rppd.sym} 1280 1300 0 0 {name=RV2 w=0.5u l=150u b=0 m=1 model=rppd spiceprefix=X body=vss}
+C {sg13g2_pr/rppd.sym} 1280 1300 0 0 {name=RV2 w=0.5u l=75u b=0 m=1 model=rppd spiceprefix=X body=vss}
 C {lab_pin.sym} 1280 1270 0 0 {name=l142 lab=vbnc}
 C {lab_pin.sym} 1280 1330 0 0 {name=l143 lab=vss}
 T {vbnc tap near 0.15 V} 1340 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1300 0 0 {name=MVF w=30u l=0.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1270 0 1 {name=l144 lab=vdd}
-C {lab_pin.sym} 1580 1300 0 0 {name=l145 lab=vgate}
+C {lab_pin.sym} 1580 1300 0 0 {name=l145 lab=vfilt}
 C {lab_pin.sym} 1620 1330 0 1 {name=l146 lab=vref}
 C {lab_pin.sym} 1620 1300 0 1 {name=l147 lab=vss}
 T {follower at the diode density} 1660 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1920 1300 0 0 {name=CVG w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1920 1270 0 0 {name=l148 lab=vgate}
+C {lab_pin.sym} 1920 1270 0 0 {name=l148 lab=vfilt}
 C {lab_pin.sym} 1920 1330 0 0 {name=l149 lab=vss}
-T {keeps the follower gate still when vref is kicked} 1980 1240 0 0 0.2 0.2 {}
+T {filter unit, also keeps the follower gate still when vref is kicked} 1980 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1500 0 0 {name=CV1 w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0 1470 0 0 {name=l150 lab=vref}
 C {lab_pin.sym} 0 1530 0 0 {name=l151 lab=vss}
@@ -242,3 +244,39 @@ C {lab_pin.sym} 1600 1530 0 0 {name=l161 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1920 1500 0 0 {name=CV7 w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1920 1470 0 0 {name=l162 lab=vref}
 C {lab_pin.sym} 1920 1530 0 0 {name=l163 lab=vss}
+T {reference filter} -40 1680 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=RF w=0.5u l=200u b=0 m=1 model=rppd spiceprefix=X body=vss}
+C {lab_pin.sym} 0 1770 0 0 {name=l165 lab=vgate}
+C {lab_pin.sym} 0 1830 0 0 {name=l166 lab=vfilt}
+T {with the generator and seven units near 0.55 us} 60 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 320 1800 0 0 {name=CFL1 w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 320 1770 0 0 {name=l167 lab=vfilt}
+C {lab_pin.sym} 320 1830 0 0 {name=l168 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 640 1800 0 0 {name=CFL2 w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 640 1770 0 0 {name=l169 lab=vfilt}
+C {lab_pin.sym} 640 1830 0 0 {name=l170 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 960 1800 0 0 {name=CFL3 w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 960 1770 0 0 {name=l171 lab=vfilt}
+C {lab_pin.sym} 960 1830 0 0 {name=l172 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1280 1800 0 0 {name=CFL4 w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1280 1770 0 0 {name=l173 lab=vfilt}
+C {lab_pin.sym} 1280 1830 0 0 {name=l174 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1600 1800 0 0 {name=CFL5 w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1600 1770 0 0 {name=l175 lab=vfilt}
+C {lab_pin.sym} 1600 1830 0 0 {name=l176 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1920 1800 0 0 {name=CFL6 w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1920 1770 0 0 {name=l177 lab=vfilt}
+C {lab_pin.sym} 1920 1830 0 0 {name=l178 lab=vss}
+T {comparator bias} -40 2080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=MVB w=1u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2170 0 1 {name=l179 lab=vdd}
+C {lab_pin.sym} 20 2230 0 1 {name=l180 lab=vbnp}
+C {lab_pin.sym} -20 2200 0 0 {name=l181 lab=vmirror}
+C {lab_pin.sym} 20 2200 0 1 {name=l182 lab=vdd}
+T {1 uA from the reference mirror} 60 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 2200 0 0 {name=MNB w=0.5u l=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 2170 0 1 {name=l183 lab=vbnp}
+C {lab_pin.sym} 300 2200 0 0 {name=l184 lab=vbnp}
+C {lab_pin.sym} 340 2230 0 1 {name=l185 lab=vss}
+C {lab_pin.sym} 340 2200 0 1 {name=l186 lab=vss}
+T {0.5 uA units, as in the comparator} 380 2140 0 0 0.2 0.2 {}

@@ -10,6 +10,7 @@ C {ipin.sym} -300 80 0 0 {name=p3 lab=clk}
 C {ipin.sym} -300 120 0 0 {name=p4 lab=inp}
 C {ipin.sym} -300 160 0 0 {name=p5 lab=inn}
 C {opin.sym} -300 200 0 0 {name=p6 lab=out}
+C {ipin.sym} -300 240 0 0 {name=p7 lab=vbnp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MCK1N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=clkb}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=clk}
@@ -31,23 +32,12 @@ C {lab_pin.sym} 240 160 0 0 {name=l14 lab=clkb}
 C {lab_pin.sym} 280 130 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 280 160 0 0 {name=l16 lab=vdd}
 T {drives the latch tail and four reset gates} 300 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MBIASP l=12u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 30 0 0 {name=l17 lab=nbias}
-C {lab_pin.sym} 500 0 0 0 {name=l18 lab=vss}
-C {lab_pin.sym} 540 -30 0 0 {name=l19 lab=vdd}
-C {lab_pin.sym} 540 0 0 0 {name=l20 lab=vdd}
-T {gate on vss, so the tail follows vdd (2.9 to 3.4 ua over corners)} 560 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 160 0 0 {name=MBIASN l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 130 0 0 {name=l21 lab=nbias}
-C {lab_pin.sym} 500 160 0 0 {name=l22 lab=nbias}
-C {lab_pin.sym} 540 190 0 0 {name=l23 lab=vss}
-C {lab_pin.sym} 540 160 0 0 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 320 0 0 {name=MPTAIL l=4u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 320 0 0 {name=MPTAIL l=4u w=0.5u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 290 0 0 {name=l25 lab=ptail}
-C {lab_pin.sym} 500 320 0 0 {name=l26 lab=nbias}
+C {lab_pin.sym} 500 320 0 0 {name=l26 lab=vbnp}
 C {lab_pin.sym} 540 350 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 540 320 0 0 {name=l28 lab=vss}
-T {six times the bias leg} 560 260 0 0 0.2 0.2 {}
+T {twelve 0.5 uA units on vbnp, 6 uA} 560 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MPINP l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l29 lab=casn}
 C {lab_pin.sym} 760 0 0 0 {name=l30 lab=inp}
@@ -224,22 +214,12 @@ C {lab_pin.sym} 3920 30 0 0 {name=l161 lab=act}
 C {lab_pin.sym} 3880 0 0 0 {name=l162 lab=clkb}
 C {lab_pin.sym} 3920 -30 0 0 {name=l163 lab=vdd}
 C {lab_pin.sym} 3920 0 0 0 {name=l164 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3900 160 0 0 {name=MLEAK1 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 160 0 0 {name=MCLK l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3920 130 0 0 {name=l165 lab=act}
-C {lab_pin.sym} 3880 160 0 0 {name=l166 lab=vdd}
-C {lab_pin.sym} 3920 190 0 0 {name=l167 lab=leak}
+C {lab_pin.sym} 3880 160 0 0 {name=l166 lab=vbnp}
+C {lab_pin.sym} 3920 190 0 0 {name=l167 lab=vss}
 C {lab_pin.sym} 3920 160 0 0 {name=l168 lab=vss}
-T {three 10 um devices sink about 0.7 ua at every corner} 3940 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3900 320 0 0 {name=MLEAK2 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3920 290 0 0 {name=l169 lab=leak}
-C {lab_pin.sym} 3880 320 0 0 {name=l170 lab=vdd}
-C {lab_pin.sym} 3920 350 0 0 {name=l171 lab=leak2}
-C {lab_pin.sym} 3920 320 0 0 {name=l172 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3900 640 0 0 {name=MLEAK3 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3920 610 0 0 {name=l173 lab=leak2}
-C {lab_pin.sym} 3880 640 0 0 {name=l174 lab=vdd}
-C {lab_pin.sym} 3920 670 0 0 {name=l175 lab=vss}
-C {lab_pin.sym} 3920 640 0 0 {name=l176 lab=vss}
+T {one 0.5 uA unit on vbnp, so the timer follows iref and not the leakage} 3940 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4160 0 0 0 {name=MCLRN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4180 -30 0 0 {name=l177 lab=clear}
 C {lab_pin.sym} 4140 0 0 0 {name=l178 lab=act}
@@ -255,7 +235,7 @@ T {preamplifier} 520 -140 0 0 0.3 0.3 {}
 T {strongarm latch} 1300 -140 0 0 0.3 0.3 {}
 T {sr latch with clear} 2600 -140 0 0 0.3 0.3 {}
 T {clock activity timer} 3900 -140 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 3900 480 0 0 {name=CACT model=cap_cmim w=5.5u l=5.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3900 480 0 0 {name=CACT model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 3900 450 0 0 {name=l185 lab=act}
 C {lab_pin.sym} 3900 510 0 0 {name=l186 lab=vss}
-T {act falls below vdd/2 some 40 ns after the last clock} 3940 420 0 0 0.2 0.2 {}
+T {act crosses the clear threshold some 25 ns after the last clock} 3940 420 0 0 0.2 0.2 {}
