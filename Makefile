@@ -11,7 +11,7 @@ BENCHES := conversion conversion_b bin_a bin_b ramp_linearity noise tac_loop
 BLOCK_BENCHES := bias_op tac_ramp ramp_source_op sampler_hold comparator ctrl_cosim
 
 .PHONY: all netlists rtl conversion test test-python test-rtl signoff $(BENCHES:%=bench-%) \
-	$(BLOCK_BENCHES:%=bench-%)
+	$(BLOCK_BENCHES:%=bench-%) crossed comparator-offset
 all: netlists rtl
 
 netlists: $(NETLISTS)
@@ -43,6 +43,24 @@ $(BENCHES:%=bench-%): bench-%: all
 
 $(BLOCK_BENCHES:%=bench-%): bench-%: all
 	signoff sim benches/blocks.toml $* --corner tt
+
+# the shortest bench of each block at corners that cross process, supply and temperature
+CROSSED_CORNERS := ss_high_cold ff_low_hot tt_res_wcs_cap_bcs tt_res_bcs_cap_wcs
+CROSSED_BENCHES := bias_op comparator tac_ramp ramp_source_op sampler_hold
+crossed: netlists
+	@mkdir -p build/crossed
+	@status=0; for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
+	  echo "== $$bench $$corner"; \
+	  signoff sim benches/crossed.toml $$bench --corner $$corner > build/crossed/$$bench.$$corner.log 2>&1 \
+	    || status=1; \
+	  cat build/crossed/$$bench.$$corner.log; \
+	done; done; exit $$status
+
+# comparator offset over 30 mismatch samples at typical, recorded in doc/
+comparator-offset: netlists
+	@mkdir -p build/offset
+	signoff sim benches/blocks.toml comparator_offset --corner tt --samples 30 > build/offset/run.log 2>&1
+	python3 benches/offset_report.py build/offset/run.log doc/comparator_offset.rst
 
 test-python:
 	python3 -m pytest -q tests

@@ -95,24 +95,39 @@ if (out_min > 0.9 * supply) & (out_end < 0.1 * supply) & (t_clear > 0)
   let clear_ok = 1
 end
 let clear_ns = (t_clear - t_last) * 1e9
+if clear_ok = 0
+  let clear_ns = 999
+end
+
+* the clear must wait out a whole clock period and finish within the 130 ns that the clock stops
+let hold_margin = clear_ns - 6.25
+let clear_margin = 130 - clear_ns
+set hold_margin_ns = "$&hold_margin"
+set clear_margin_ns = "$&clear_margin"
 let supply_ua = -i_mean * 1e6
 set supply_ua = "$&supply_ua"
 set clear_ok = "$&clear_ok"
 set clear_ns = "$&clear_ns"
 
 * fine ramp, 0.01 mV per cycle around the coarse trip
-let lo_fine = trip_coarse - 0.35m
+* it starts 0.6 mV below the coarse trip, because the preamplifier lags the coarse ramp by a few
+* tenths of a millivolt, and the trip is the last rise of out after out was seen low
+let lo_fine = trip_coarse - 0.6m
 let hi_fine = trip_coarse + 0.15m
 alterparam vlo = $&lo_fine
 alterparam vhi = $&hi_fine
-alterparam tramp = 312.5n
+alterparam tramp = 468.75n
 alterparam tstop = 1u
 reset
-tran 20p 345n
+tran 20p 500n
 let trip = 1
 let t_up = -1
-meas tran t_up when v(out)=$half rise=1 td=20n
+let out_low = 1
+meas tran t_up when v(out)=$half rise=last td=20n
 if t_up > 0
+  meas tran out_low min v(out) from=20n to=$&t_up
+end
+if (t_up > 0) & (out_low < 0.2 * $half)
   meas tran vp find v(inp_source) at=$&t_up
   meas tran vn find v(ref_source) at=$&t_up
   let trip = vp - vn
@@ -194,6 +209,8 @@ echo decision_ns = $decision_ns
 echo supply_ua = $supply_ua
 echo clear_ok = $clear_ok
 echo clear_ns = $clear_ns
+echo hold_margin_ns = $hold_margin_ns
+echo clear_margin_ns = $clear_margin_ns
 echo kick_fc = $kick_fc
 echo kick_mv = $kick_mv
 echo cin_clock_ff = $cin_clock_ff

@@ -8,14 +8,18 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set fast = ( xms1 xms2 xms3 xms4 xms5 xms6 xms7 xms8 xms9 xms10 xms11 xms12 xms13 xms14 xms15 xms16 )
-set fast = ( $fast xmc1 xmc2 xmc3 xmc4 xmc5 xmc6 xmc7 xmc8 xmc9 xmc10 xmc11 xmc12 xmc13 xmc14 xmc15 xmc16 xmon )
-set slow = ( xmss xmsc xmron )
+set fast = ( $fast xmc1 xmc2 xmc3 xmc4 xmc5 xmc6 xmc7 xmc8 xmc9 xmc10 xmc11 xmc12 xmc13 xmc14 xmc15 xmc16 )
+set slow = ( xmss xmsc )
+set fast_steering = ( xmon )
+set slow_steering = ( xmron )
 
 * v0 of 16 ramps at the instant the plate switch opens, each from a fresh reset
 set ramps = ( 6.5e-9 7.3e-9 8.1e-9 8.9e-9 9.7e-9 10.5e-9 11.3e-9 12.1e-9 12.9e-9 13.7e-9 14.5e-9 15.3e-9 16.1e-9 16.9e-9 17.7e-9 18.5e-9 )
 set levels = ( )
 set worst = 1
 set weakest = none
+set steering_worst = 1
+set steering_weakest = none
 set number = 0
 alterparam rundown = 0
 foreach ramp $ramps
@@ -24,7 +28,7 @@ foreach ramp $ramps
   alterparam tramp = $ramp
   reset
   save v(ramp_on) v(xdut.v0) v(xdut.vref)
-  foreach device $fast
+  foreach device $fast $fast_steering
     save @n.xdut.xcore.xramp.{$device}.nsg13_lv_pmos[vsat]
   end
   tran 0.1n $&tend 0 1n
@@ -43,6 +47,14 @@ foreach ramp $ramps
       set weakest = $device
     end
   end
+  foreach device $fast_steering
+    meas tran margin_{$device} min @n.xdut.xcore.xramp.{$device}.nsg13_lv_pmos[vsat] from=$&thit to=$&thold
+    let margin = margin_{$device}
+    if margin < $steering_worst
+      set steering_worst = "$&margin"
+      set steering_weakest = $device
+    end
+  end
 end
 
 * one rundown from below the lowest level; each restore runs from a held level up to vref
@@ -50,7 +62,7 @@ alterparam rundown = 1
 alterparam tramp = 19e-9
 reset
 save v(rd) v(clk_cmp) v(xdut.v0) v(xdut.vref)
-foreach device $slow
+foreach device $slow $slow_steering
   save @n.xdut.xcore.xsampler.{$device}.nsg13_lv_pmos[vsat]
 end
 tran 0.1n $&tend 0 1n
@@ -70,8 +82,21 @@ foreach device $slow
     set weakest = $device
   end
 end
+foreach device $slow_steering
+  meas tran margin_{$device} min @n.xdut.xcore.xsampler.{$device}.nsg13_lv_pmos[vsat] from=$&trd to=$&finish
+  let margin = margin_{$device}
+  if margin < $steering_worst
+    set steering_worst = "$&margin"
+    set steering_weakest = $device
+  end
+end
+
+* sources and cascodes must stay saturated, the steering devices below them may enter triode
 let headroom = 1000 * $worst
+let steering_margin = 1000 * $steering_worst
 echo "headroom_mv = $&headroom"
 echo "least margin in $weakest"
+echo "steering_margin_mv = $&steering_margin"
+echo "least steering margin in $steering_weakest"
 .endc
 .end
