@@ -54,6 +54,13 @@ vref tail after a reset
    vref had a 0.3 mV tail 90 ns after a reset, because the follower gate was pulled through its
    own gate capacitance. A 300 fF unit on the follower gate brought it to 0.08 mV.
 
+vref noise
+   vref carried 552 uV rms above 50 kHz (noise, 40 ps of the estimate), because the generator's
+   2 uA mirror current through about 280 kOhm of rppd reached the follower gate with only 300 fF
+   on it. The generator now runs at 4 uA through half the resistance, and an rppd of about
+   100 kOhm with seven MIM units (2.2 pF, about 0.56 us with the generator) filters it ahead of
+   the follower. vref now carries 205 uV rms, dominated by the mirror devices MVR, MN6 and MVS.
+
 Ramp source and sampler
 -----------------------
 
@@ -111,8 +118,24 @@ Gain high by 5.6%
    besides C0, so the conversion gain was 67.6 instead of 64 (bin_a, tt, 92.4 ps). A 17 fF trim
    unit beside CF centres the gain at tt.
 
+Preamplifier tail without a reference
+   The preamplifier tail was set by a PMOS with its gate on vss, so it followed no reference, and
+   the 3 uA it gave left 287 uV rms of input noise (21 ps of the estimate). The tail is now twelve
+   0.5 uA units on vbnp from the bias tree (6 uA), which halves the input noise.
+
+Clear timed by leakage
+   The latch clear waited for a 45 fF MIM to leak through three long NMOS, whose current moves by
+   an order of magnitude over process and temperature. The node is now discharged by one 0.5 uA
+   unit on vbnp into a 21 fF MIM, so the clear follows iref (26 ns after the last clock at tt).
+
 Testbenches
 -----------
+
+Fine ramp starting above the trip
+   The comparator testbench started its fine ramp 0.35 mV below the trip found by the coarse ramp,
+   but the preamplifier lags the coarse ramp by about 0.3 mV, so the comparator could already be
+   above its trip at the first edge and the offset was read at the start level. The fine ramp now
+   starts 0.6 mV below, and the trip is the last rise of out after out was seen low.
 
 Crossing of a noisy node
    The first bin-width benches took the first crossing of v0 through vref, which the kickback
