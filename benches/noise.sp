@@ -226,7 +226,8 @@ set ktc_ps = "$&ktc_ps"
 
 let comparator_uv = $comparator_v * 1e6
 let vref_uv = $vref_v * 1e6
-echo "comparator input noise $&comparator_uv uV rms, vref noise $&vref_uv uV rms"
+echo "comparator_uv = $&comparator_uv"
+echo "vref_uv = $&vref_uv"
 echo "fast_ps = $fast_ps"
 echo "slow_ps = $slow_ps"
 echo "integrator_ps = $integrator_ps"
