@@ -119,9 +119,15 @@ Gain high by 5.6%
    unit beside CF centres the gain at tt.
 
 Preamplifier tail without a reference
-   The preamplifier tail was set by a PMOS with its gate on vss, so it followed no reference, and
-   the 3 uA it gave left 287 uV rms of input noise (21 ps of the estimate). The tail is now twelve
-   0.5 uA units on vbnp from the bias tree (6 uA), which halves the input noise.
+   The preamplifier tail was set by a PMOS with its gate on vss, so it followed no reference. The
+   tail is now six 0.5 uA units on vbnp from the bias tree (3 uA).
+
+Preamplifier tail at 6 uA
+   Twelve tail units halved the input noise (136 uV rms at tt), but the triode loads then dropped
+   0.4 V, so at ss_cold the latch inputs sat too low and the comparator never fired (comparator),
+   and at tt the first conversion after power-up read code 14 for an ideal 18, because the pair
+   drew charge from v0 over the first 20 counts of the rundown (conversion). The tail went back to
+   3 uA, which leaves 281 uV rms at tt.
 
 Clear timed by leakage
    The latch clear waited for a 45 fF MIM to leak through three long NMOS, whose current moves by

@@ -32,12 +32,12 @@ C {lab_pin.sym} 240 160 0 0 {name=l14 lab=clkb}
 C {lab_pin.sym} 280 130 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 280 160 0 0 {name=l16 lab=vdd}
 T {drives the latch tail and four reset gates} 300 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 320 0 0 {name=MPTAIL l=4u w=0.5u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 320 0 0 {name=MPTAIL l=4u w=0.5u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 290 0 0 {name=l25 lab=ptail}
 C {lab_pin.sym} 500 320 0 0 {name=l26 lab=vbnp}
 C {lab_pin.sym} 540 350 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 540 320 0 0 {name=l28 lab=vss}
-T {twelve 0.5 uA units on vbnp, 6 uA} 560 260 0 0 0.2 0.2 {}
+T {six 0.5 uA units on vbnp, 3 uA, as much as the triode loads take at ss_cold} 560 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MPINP l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l29 lab=casn}
 C {lab_pin.sym} 760 0 0 0 {name=l30 lab=inp}
