@@ -280,3 +280,8 @@ C {lab_pin.sym} 300 2200 0 0 {name=l184 lab=vbnp}
 C {lab_pin.sym} 340 2230 0 1 {name=l185 lab=vss}
 C {lab_pin.sym} 340 2200 0 1 {name=l186 lab=vss}
 T {0.5 uA units, as in the comparator} 380 2140 0 0 0.2 0.2 {}
+T {master gate decoupling} -40 2480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2600 0 0 {name=CIR w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 0 2570 0 0 {name=l190 lab=iref}
+C {lab_pin.sym} 0 2630 0 0 {name=l191 lab=vss}
+T {holds the iref diode still against the steps of the legs} 60 2540 0 0 0.2 0.2 {}
