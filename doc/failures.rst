@@ -137,6 +137,11 @@ Clear timed by leakage
 Testbenches
 -----------
 
+Noise testbench stopped at ss_cold
+   With the filtered reference and the vbnp leg, the transient of the noise testbench stopped at
+   ss_cold with 'timestep too small' at node iref, which carried only the gates of the mirror.
+   One MIM unit on iref in the bias tree lets it run.
+
 Fine ramp starting above the trip
    The comparator testbench started its fine ramp 0.35 mV below the trip found by the coarse ramp,
    but the preamplifier lags the coarse ramp by about 0.3 mV, so the comparator could already be
