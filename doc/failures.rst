@@ -142,6 +142,11 @@ Noise testbench stopped at ss_cold
    ss_cold with 'timestep too small' at node iref, which carried only the gates of the mirror.
    One MIM unit on iref in the bias tree lets it run.
 
+ramp_linearity stopped at vbnp
+   The rundown of ramp_linearity stopped at tt with 'timestep too small' at vbnp, which carried
+   only the gates of the preamplifier tail and the clear timer while the comparator clock kicked
+   it. One MIM unit on vbnp in the bias tree lets it run and keeps the kick off the tail.
+
 Fine ramp starting above the trip
    The comparator testbench started its fine ramp 0.35 mV below the trip found by the coarse ramp,
    but the preamplifier lags the coarse ramp by about 0.3 mV, so the comparator could already be

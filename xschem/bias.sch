@@ -285,3 +285,7 @@ C {sg13g2_pr/cap_cmim.sym} 0 2600 0 0 {name=CIR w=14u l=14u m=1 model=cap_cmim s
 C {lab_pin.sym} 0 2570 0 0 {name=l190 lab=iref}
 C {lab_pin.sym} 0 2630 0 0 {name=l191 lab=vss}
 T {holds the iref diode still against the steps of the legs} 60 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 640 2200 0 0 {name=CBNP w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 640 2170 0 0 {name=l192 lab=vbnp}
+C {lab_pin.sym} 640 2230 0 0 {name=l193 lab=vss}
+T {takes the comparator clock kick off the tail gate} 700 2140 0 0 0.2 0.2 {}
