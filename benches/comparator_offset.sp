@@ -3,7 +3,7 @@ comparator_offset: input offset of the comparator alone, for mismatch samples
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
 
-.param vlo=-6m vhi=6m tstart=20n tramp=300n
+.param vlo=-6m vhi=6m tstart=20n tramp=150n
 
 * supplies
 vana vdd 0 {vdd}
@@ -36,8 +36,8 @@ cread cmp_out 0 2f
 set num_threads=1
 save v(vdd) v(inp_source) v(ref_source) v(out)
 
-* coarse ramp, 0.25 mV per cycle
-tran 20p 330n
+* coarse ramp, 0.5 mV per cycle
+tran 20p 180n
 meas tran supply find v(vdd) at=10n
 let half = supply / 2
 set half = "$&half"
@@ -50,16 +50,16 @@ if t_up > 0
   let trip_coarse = vp - vn
 end
 
-* fine ramp, 0.02 mV per cycle around the coarse trip
-* it starts 0.6 mV below the coarse trip, because the preamplifier lags the coarse ramp by a few
-* tenths of a millivolt, and the trip is the last rise of out after out was seen low
-let lo_fine = trip_coarse - 0.6m
-let hi_fine = trip_coarse + 0.15m
+* fine ramp, 0.04 mV per cycle around the coarse trip
+* it starts 1 mV below the coarse trip, because the preamplifier lags the coarse ramp by about
+* half a millivolt, and the trip is the last rise of out after out was seen low
+let lo_fine = trip_coarse - 1m
+let hi_fine = trip_coarse + 0.2m
 alterparam vlo = $&lo_fine
 alterparam vhi = $&hi_fine
-alterparam tramp = 234.375n
+alterparam tramp = 187.5n
 reset
-tran 20p 265n
+tran 20p 215n
 let trip = 1
 let t_up = -1
 let out_low = 1

@@ -35,7 +35,7 @@ def page(found, summary):
         "",
         f"The comparator_offset testbench (schematic, tt, bias from the bias tree) was run for {len(values)} "
         "mismatch samples with fixed seeds. Each offset is the trip of inp against inn on a ramp of "
-        "0.02 mV per clock cycle.",
+        "0.04 mV per clock cycle.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
