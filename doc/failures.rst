@@ -134,6 +134,13 @@ Clear timed by leakage
    an order of magnitude over process and temperature. The node is now discharged by one 0.5 uA
    unit on vbnp into a 21 fF MIM, so the clear follows iref (26 ns after the last clock at tt).
 
+Decision near the trip at ff_hot
+   At ff_hot the coarse ramp found the trip at -1.72 mV, the fine ramp saw out rise last only at
+   its top (-1.55 mV), and in the step test out was already high 0.2 mV below that trip, before
+   the step (comparator, with the 3 uA tail on vbnp). The decision near the trip therefore
+   depends on the decisions before it at ff_hot, and the decision time is not measured there.
+   This is open.
+
 Testbenches
 -----------
 
