@@ -54,6 +54,13 @@ vref tail after a reset
    vref had a 0.3 mV tail 90 ns after a reset, because the follower gate was pulled through its
    own gate capacitance. A 300 fF unit on the follower gate brought it to 0.08 mV.
 
+vref noise
+   vref carried 552 uV rms above 50 kHz (noise, 40 ps of the estimate), because the generator's
+   2 uA mirror current through about 280 kOhm of rppd reached the follower gate with only 300 fF
+   on it. The generator now runs at 4 uA through half the resistance, and an rppd of about
+   100 kOhm with seven MIM units (2.2 pF, about 0.56 us with the generator) filters it ahead of
+   the follower. vref now carries 205 uV rms, dominated by the mirror devices MVR, MN6 and MVS.
+
 Ramp source and sampler
 -----------------------
 
@@ -159,8 +166,47 @@ Sampled ramp bent by the steering tail
    to 0.039 LSB. Both steering tails now have an empty track on each side, the tail carries
    36 fF, the ramp-only testbench gives 0.068 LSB and ramp_linearity 0.079 LSB.
 
+Preamplifier tail without a reference
+   The preamplifier tail was set by a PMOS with its gate on vss, so it followed no reference. The
+   tail is now six 0.5 uA units on vbnp from the bias tree (3 uA).
+
+Preamplifier tail at 6 uA
+   Twelve tail units halved the input noise (136 uV rms at tt), but the triode loads then dropped
+   0.4 V, so at ss_cold the latch inputs sat too low and the comparator never fired (comparator),
+   and at tt the first conversion after power-up read code 14 for an ideal 18, because the pair
+   drew charge from v0 over the first 20 counts of the rundown (conversion). The tail went back to
+   3 uA, which leaves 281 uV rms at tt.
+
+Clear timed by leakage
+   The latch clear waited for a 45 fF MIM to leak through three long NMOS, whose current moves by
+   an order of magnitude over process and temperature. The node is now discharged by one 0.5 uA
+   unit on vbnp into a 21 fF MIM, so the clear follows iref (26 ns after the last clock at tt).
+
+Decision near the trip at ff_hot
+   At ff_hot the coarse ramp found the trip at -1.72 mV, the fine ramp saw out rise last only at
+   its top (-1.55 mV), and in the step test out was already high 0.2 mV below that trip, before
+   the step (comparator, with the 3 uA tail on vbnp). The decision near the trip therefore
+   depends on the decisions before it at ff_hot, and the decision time is not measured there.
+   This is open.
+
 Testbenches
 -----------
+
+Noise testbench stopped at ss_cold
+   With the filtered reference and the vbnp leg, the transient of the noise testbench stopped at
+   ss_cold with 'timestep too small' at node iref, which carried only the gates of the mirror.
+   One MIM unit on iref in the bias tree lets it run.
+
+ramp_linearity stopped at vbnp
+   The rundown of ramp_linearity stopped at tt with 'timestep too small' at vbnp, which carried
+   only the gates of the preamplifier tail and the clear timer while the comparator clock kicked
+   it. One MIM unit on vbnp in the bias tree lets it run and keeps the kick off the tail.
+
+Fine ramp starting above the trip
+   The comparator testbench started its fine ramp 0.35 mV below the trip found by the coarse ramp,
+   but the preamplifier lags the coarse ramp by about 0.3 mV, so the comparator could already be
+   above its trip at the first edge and the offset was read at the start level. The fine ramp now
+   starts 0.6 mV below, and the trip is the last rise of out after out was seen low.
 
 Crossing of a noisy node
    The first bin-width benches took the first crossing of v0 through vref, which the kickback
