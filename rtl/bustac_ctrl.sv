@@ -45,6 +45,7 @@ module bustac_ctrl (
     logic       stop_edge;
     logic [8:0] count;
     logic [1:0] range_sync;
+    logic       range_latched;
     logic [10:0] blank;
     logic       range_pending;
     logic       accept;
@@ -59,11 +60,15 @@ module bustac_ctrl (
     assign arm_edge  = range_q ? (phase == 2'd3) : phase[0];
     assign stop_edge = range_q ? (phase == 2'd1) : !phase[0];
 
-    // range_b is asynchronous to clk
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) range_sync <= 2'b00;
-        else range_sync <= {range_sync[0], range_b};
+    // range_b is asynchronous to clk; the synchroniser runs through reset so that no change is seen at release
+    always_ff @(posedge clk) range_sync <= {range_sync[0], range_b};
+
+    // range_q follows range_b in reset, so the bias settles in the requested range before the first hit
+    always_ff @(posedge clk) begin
+        if (!rst_n || (state == RESET && reset_count == RESET_CYCLES - 1)) range_latched <= range_sync[1];
     end
+
+    assign range_q = rst_n ? range_latched : range_b;
 
     // a hit is refused from the moment the range request differs until the bias has settled
     assign range_pending = range_sync[1] != range_q;
@@ -101,13 +106,12 @@ module bustac_ctrl (
             tick        <= 9'd0;
             reset_count <= 5'd0;
             cmp_q       <= 1'b0;
-            smp         <= 1'b0;
+            smp         <= 1'b1;
             rd          <= 1'b0;
             rst_tac     <= 1'b1;
             gate_en     <= 1'b0;
             hit_en      <= 1'b0;
             hit_clear_n <= 1'b0;
-            range_q     <= 1'b0;
             blank       <= 11'd0;
             code        <= 8'd255;
             valid       <= 1'b0;
@@ -168,7 +172,6 @@ module bustac_ctrl (
                         smp         <= 1'b1;
                         hit_en      <= 1'b1;
                         hit_clear_n <= 1'b1;
-                        range_q     <= range_sync[1];
                         if (range_pending) blank <= 11'(BLANK_CYCLES - 1);
                     end
                 end

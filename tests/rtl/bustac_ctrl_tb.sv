@@ -141,6 +141,7 @@ module bustac_ctrl_tb;
     logic [7:0] result;
     logic result_valid;
     real ramp_ns, time_ns;
+    real t_release;
 
     initial begin
         // reset
@@ -235,6 +236,26 @@ module bustac_ctrl_tb;
         check(!clk_cmp, "clk_cmp stops in reset");
         #10 rst_n = 1'b1;
         wait_armed();
+        sweep(5);
+
+        // a reset in range B settles there, with no blanking after the release
+        range_b = 1'b1;
+        rst_n = 1'b0;
+        #1;
+        check_known("reset into range B");
+        check(range_q, "range_q follows range_b in reset");
+        range_b = 1'b0;
+        #1;
+        check(!range_q, "range_q follows range_b back to A in reset");
+        range_b = 1'b1;
+        repeat (6) @(posedge clk);
+        check(range_q, "range_q high before the release");
+        t_release = $realtime;
+        rst_n = 1'b1;
+        wait_armed();
+        check($realtime - t_release < 30.0 * TCK,
+              $sformatf("armed in range B %0.1f ns after the release", $realtime - t_release));
+        check(range_q && !busy, "armed in range B without blanking");
         sweep(5);
 
         check(short_pulses == 0, $sformatf("%0d short clk_cmp pulses", short_pulses));
