@@ -7,10 +7,10 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-BENCHES := conversion conversion_b bin_a bin_b ramp_linearity noise tac_loop
+BENCHES := conversion conversion_b vref_memory bin_a bin_b ramp_linearity noise tac_loop
 BLOCK_BENCHES := bias_op tac_ramp ramp_source_op sampler_hold comparator ctrl_cosim
 
-.PHONY: all netlists rtl conversion test test-python test-rtl signoff $(BENCHES:%=bench-%) \
+.PHONY: all netlists rtl conversion conversion_b_mismatch test test-python test-rtl signoff $(BENCHES:%=bench-%) \
 	$(BLOCK_BENCHES:%=bench-%)
 all: netlists rtl
 
@@ -33,9 +33,17 @@ build/rtl/bustac_ctrl_tb.vvp: rtl/bustac_ctrl.sv tests/rtl/bustac_ctrl_tb.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
 
-# one conversion of three hits at typical
+# one conversion of three hits at typical: each hit on a line, then the rows
+CONVERSION_RUN := build/signoff/bustac.sim.conversion/spec/conversion/tt
 conversion: all
-	signoff sim signoff/bustac.toml conversion --corner tt
+	@signoff sim signoff/bustac.toml conversion --corner tt > build/conversion.log 2>&1; status=$$?; \
+	grep -v ' = ' $(CONVERSION_RUN)/post.log; grep -v '^conversion tt:' build/conversion.log; exit $$status
+
+# conversion_b over 10 mismatch samples at typical, recorded with its failures; not part of CI
+MISMATCH_RUNS := build/signoff/bustac.sim.conversion_b/spec/conversion_b
+conversion_b_mismatch: all
+	-signoff sim signoff/bustac.toml conversion_b --corner tt --samples 10
+	python3 -m bustac.mismatch $(MISMATCH_RUNS) doc/conversion_b_mismatch.rst
 
 # one testbench at typical, without mismatch
 $(BENCHES:%=bench-%): bench-%: all

@@ -1,8 +1,7 @@
 whole-circuit conversion, range B, hits near both ends
 .param range=1
 .param ramp1=12.7930n ramp2=37.2070n
-* the first hit waits out the 1024-cycle blanking that follows the first re-arm into range B
-.param edge1=1052 edge2=1172
+.param edge1=32 edge2=152
 .include benches/whole_circuit.inc
 .param tend={tclock+edge2*tck+(64/(range+1)*ramp2/tck+40)*tck}
 .csparam tend={tend} supply={vdd}

@@ -1,8 +1,9 @@
 * bustac and its control logic, the logic run by Icarus through d_cosim
 .include spice/bustac.spice
 
-* C0's plates float in reset, and at ss_cold the operating point needs a 1 TOhm shunt on every
-* node to converge; it leaks 0.5 pA against the 250 nA restore current
+* Stack nodes between two off devices in the leaves' gates are defined only by subthreshold leakage,
+* which at ss_cold is too small for Newton; a 1 TOhm shunt on every node defines them, and leaks
+* 0.5 pA from v0 against the 250 nA restore current
 .option rshunt=1e12
 
 .param tck=6.25n tclock=2n tedge=60p
@@ -21,8 +22,12 @@ vrange range_source 0 {range*vdd_dig}
 xrange range_b range_source vdd_dig 0 sg13g2_buf_1
 xhit hit hit_source vdd_dig 0 sg13g2_buf_1
 
+* d_cosim drives its outputs only from its first input event, so the operating point would see every
+* logic output low; a power-on pulse holds rst_tac, smp and range_q at their reset levels until then
+vpower power_source 0 pwl(0 {vdd_dig} 30n {vdd_dig} 30.1n 0)
+
 * bridges into and out of the logic
-abridge_in [clk rst_n hit range_b cmp_read] [d_clk d_rst_n d_hit d_range_b d_cmp_out] to_logic
+abridge_in [clk rst_n hit range_b cmp_read power_source] [d_clk d_rst_n d_hit d_range_b d_cmp_out d_power] to_logic
 .model to_logic adc_bridge in_low={vdd_dig/2} in_high={vdd_dig/2} rise_delay=1p fall_delay=1p
 
 alogic [d_clk d_rst_n d_hit d_range_b d_cmp_out]
@@ -30,13 +35,18 @@ alogic [d_clk d_rst_n d_hit d_range_b d_cmp_out]
 +  d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_valid d_busy] control
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bustac_ctrl.vvp"]
 
+* reset levels at the operating point
+agate_rst [d_rst_tac d_power] d_rst_start gate_or
+agate_smp [d_smp d_power] d_smp_start gate_or
+agate_hold [d_range_b d_power] d_range_hold gate_and
+agate_range [d_range_q d_range_hold] d_range_start gate_or
+.model gate_or d_or rise_delay=1p fall_delay=1p
+.model gate_and d_and rise_delay=1p fall_delay=1p
+
 * the dac bridge has no delay of its own, only its edges
-* before the logic has run, the operating point sees rst_tac high and every other line low, as in reset
-abridge_out [d_ramp_on d_smp d_rd d_clk_cmp d_range_q]
-+ [ramp_raw smp_raw rd_raw clk_cmp_raw range_raw] to_analog
-abridge_rst [d_rst_tac] [rst_raw] to_analog_reset
+abridge_out [d_ramp_on d_rst_start d_smp_start d_rd d_clk_cmp d_range_start]
++ [ramp_raw rst_raw smp_raw rd_raw clk_cmp_raw range_raw] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd_dig} out_undef=0 t_rise=30p t_fall=30p
-.model to_analog_reset dac_bridge out_low=0 out_high={vdd_dig} out_undef={vdd_dig} t_rise=30p t_fall=30p
 abridge_code [d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_valid]
 + [code7 code6 code5 code4 code3 code2 code1 code0 valid] to_analog
 

@@ -96,6 +96,14 @@ def code_error_lsb(code, ramp_ns, range_name="a"):
     return code - GUARD + 0.5 - (ramp_ns - table["tmin_ns"]) / table["lsb_ns"]
 
 
+def memory_shift_lsb(ramp_ns, restore_ns, later_ramp_ns, later_restore_ns, range_name="a"):
+    """Change of the restore time beyond its ramp from one conversion to a later one, in LSB."""
+    gain = RANGES[range_name]["gain"]
+    if restore_ns <= 0 or later_restore_ns <= 0 or ramp_ns <= 0 or later_ramp_ns <= 0:
+        raise MeasureError("ramp and restore times must be positive")
+    return ((later_restore_ns - gain * later_ramp_ns) - (restore_ns - gain * ramp_ns)) / TCK_NS
+
+
 def decode_bits(levels, supply):
     """An output bus, least significant bit first, from its settled voltages."""
     code = 0

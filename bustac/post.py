@@ -31,31 +31,57 @@ def linearity(values, folder, count):
     return {"error_lsb": measure.held_error_lsb(ramps, held), "restore_error_lsb": measure.restore_error_lsb(ramps, restores)}
 
 
-def conversion(values, count, range_name):
+def hit(values, index, range_name):
+    """Ramp time, code, ideal code and error of one conversion of a whole-circuit run."""
     supply = measure.need(values, "vdd_dig")[0]
-    ramps, codes, errors, times = [], [], [], []
-    for index in range(1, count + 1):
-        ramp = measure.need(values, f"ramp{index}")[0] * 1e9
-        bits = measure.need(values, *(f"code{index}_{bit}" for bit in range(8)))
-        if measure.need(values, f"valid{index}")[0] < 0.8 * supply:
-            raise measure.MeasureError(f"conversion {index} ended with valid low")
-        code = measure.decode_bits(bits, supply)
-        ramps.append(ramp)
-        codes.append(code)
-        errors.append(measure.code_error_lsb(code, ramp, range_name))
-        times.append(measure.need(values, f"time{index}")[0] * 1e9)
-        print(f"code{index} = {code}")
-        print(f"ideal{index} = {measure.ideal_code(ramp, range_name)}")
-    figures = {"time_ns": max(times), "lsb_ps": measure.lsb_from_codes(ramps, codes), "error_lsb": max(map(abs, errors))}
+    ramp = measure.need(values, f"ramp{index}")[0] * 1e9
+    bits = measure.need(values, *(f"code{index}_{bit}" for bit in range(8)))
+    if measure.need(values, f"valid{index}")[0] < 0.8 * supply:
+        raise measure.MeasureError(f"conversion {index} ended with valid low")
+    code = measure.decode_bits(bits, supply)
+    return {"ramp_ns": ramp, "code": code, "ideal": measure.ideal_code(ramp, range_name),
+            "error_lsb": measure.code_error_lsb(code, ramp, range_name)}
+
+
+def describe(index, result):
+    return (f"hit {index}: ramp {result['ramp_ns']:.3f} ns, code {result['code']}, "
+            f"ideal {result['ideal']}, error {result['error_lsb']:+.2f} LSB")
+
+
+def conversion(values, count, range_name):
+    results = [hit(values, index, range_name) for index in range(1, count + 1)]
+    for index, result in enumerate(results, 1):
+        print(describe(index, result))
+    times = [measure.need(values, f"time{index}")[0] * 1e9 for index in range(1, count + 1)]
+    figures = {"time_ns": max(times),
+               "lsb_ps": measure.lsb_from_codes([result["ramp_ns"] for result in results],
+                                                [result["code"] for result in results]),
+               "error_lsb": max(abs(result["error_lsb"]) for result in results)}
     if "supply_charge" in values:
         window = measure.need(values, "power_window")[0]
         figures["power_uw"] = 1e6 * measure.need(values, "vdd")[0] * values["supply_charge"] / window
     return figures
 
 
+def vref_memory(values, folder):
+    """Restore offsets of four range A hits: short, short, full scale, short."""
+    results = [hit(values, index, "a") for index in range(1, 5)]
+    for index, result in enumerate(results, 1):
+        print(describe(index, result))
+    widths = [value * 1e9 for value in measure.need(values, "width1", "width2", "width3", "width4")]
+    starts = measure.need(values, "rundown1", "rundown2", "rundown3", "rundown4")
+    restores = [(_rundown(folder, "rundown.txt", values, 0.0, start) - start) * 1e9 for start in starts]
+    shift = measure.memory_shift_lsb(widths[1], restores[1], widths[3], restores[3])
+    startup = measure.memory_shift_lsb(widths[1], restores[1], widths[0], restores[0])
+    print(f"restore offset after a full-scale hit against a short one: {shift:+.3f} LSB")
+    print(f"restore offset of the first hit against a later one: {startup:+.3f} LSB")
+    return {"shift_lsb": abs(shift), "startup_lsb": abs(startup),
+            "error_lsb": max(abs(result["error_lsb"]) for result in results)}
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["bin", "linearity", "conversion"])
+    parser.add_argument("bench", choices=["bin", "linearity", "conversion", "vref_memory"])
     parser.add_argument("--count", type=int, default=2)
     parser.add_argument("--range", dest="range_name", choices=["a", "b"], default="a")
     parser.add_argument("--log", type=Path)
@@ -68,6 +94,8 @@ def main(arguments=None):
             figures = bin_width(values, folder, options.count)
         elif options.bench == "linearity":
             figures = linearity(values, folder, options.count)
+        elif options.bench == "vref_memory":
+            figures = vref_memory(values, folder)
         else:
             figures = conversion(values, options.count, options.range_name)
     except (OSError, measure.MeasureError) as error:

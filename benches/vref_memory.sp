@@ -1,0 +1,136 @@
+whole-circuit conversion, range A, the shortest hit after a short one and after a full-scale one
+.param range=0
+.param ramp1=6.4941n ramp2=6.4941n ramp3=18.6035n ramp4=6.4941n
+* the short hits come six cycles after their re-arm, so both see the same vref recovery time
+.param edge1=29 edge2=125 edge3=225 edge4=445
+.include benches/whole_circuit.inc
+.param tend={tclock+edge4*tck+(64/(range+1)*ramp4/tck+40)*tck}
+.csparam tend={tend} supply={vdd}
+.option method=gear reltol=1e-3
+
+vhit hit_source 0 pwl(0 0
++ {tclock+edge1*tck-ramp1} 0 {tclock+edge1*tck-ramp1+tedge} {vdd_dig} {tclock+edge1*tck-ramp1+2n} {vdd_dig} {tclock+edge1*tck-ramp1+2n+tedge} 0
++ {tclock+edge2*tck-ramp2} 0 {tclock+edge2*tck-ramp2+tedge} {vdd_dig} {tclock+edge2*tck-ramp2+2n} {vdd_dig} {tclock+edge2*tck-ramp2+2n+tedge} 0
++ {tclock+edge3*tck-ramp3} 0 {tclock+edge3*tck-ramp3+tedge} {vdd_dig} {tclock+edge3*tck-ramp3+2n} {vdd_dig} {tclock+edge3*tck-ramp3+2n+tedge} 0
++ {tclock+edge4*tck-ramp4} 0 {tclock+edge4*tck-ramp4+tedge} {vdd_dig} {tclock+edge4*tck-ramp4+2n} {vdd_dig} {tclock+edge4*tck-ramp4+2n+tedge} 0
++ )
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(hit) v(ramp_on) v(rd) v(clk_cmp) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(xdut.v0) v(xdut.vref)
+tran 0.1n $&tend 0 1n
+let mid = logic_level / 2
+
+* hit 1
+meas tran hit1 when v(hit)=mid rise=1
+meas tran rise1 when v(ramp_on)=mid rise=1
+meas tran fall1 when v(ramp_on)=mid fall=1
+let before1 = fall1 - 3n
+meas tran stop1 when v(clk)=mid rise=1 td=$&before1
+meas tran rundown1 when v(rd)=mid rise=1
+meas tran vref1 find v(xdut.vref) at=$&hit1
+meas tran done1 when v(valid)=mid rise=1
+let read1 = done1 + 1n
+meas tran valid1 find v(valid) at=$&read1
+meas tran code1_0 find v(code0) at=$&read1
+meas tran code1_1 find v(code1) at=$&read1
+meas tran code1_2 find v(code2) at=$&read1
+meas tran code1_3 find v(code3) at=$&read1
+meas tran code1_4 find v(code4) at=$&read1
+meas tran code1_5 find v(code5) at=$&read1
+meas tran code1_6 find v(code6) at=$&read1
+meas tran code1_7 find v(code7) at=$&read1
+let ramp1 = stop1 - hit1
+let width1 = fall1 - rise1
+let time1 = done1 - hit1
+echo "ramp1 = $&ramp1"
+echo "width1 = $&width1"
+echo "time1 = $&time1"
+
+* hit 2
+meas tran hit2 when v(hit)=mid rise=2
+meas tran rise2 when v(ramp_on)=mid rise=2
+meas tran fall2 when v(ramp_on)=mid fall=2
+let before2 = fall2 - 3n
+meas tran stop2 when v(clk)=mid rise=1 td=$&before2
+meas tran rundown2 when v(rd)=mid rise=2
+meas tran vref2 find v(xdut.vref) at=$&hit2
+meas tran done2 when v(valid)=mid rise=2
+let read2 = done2 + 1n
+meas tran valid2 find v(valid) at=$&read2
+meas tran code2_0 find v(code0) at=$&read2
+meas tran code2_1 find v(code1) at=$&read2
+meas tran code2_2 find v(code2) at=$&read2
+meas tran code2_3 find v(code3) at=$&read2
+meas tran code2_4 find v(code4) at=$&read2
+meas tran code2_5 find v(code5) at=$&read2
+meas tran code2_6 find v(code6) at=$&read2
+meas tran code2_7 find v(code7) at=$&read2
+let ramp2 = stop2 - hit2
+let width2 = fall2 - rise2
+let time2 = done2 - hit2
+echo "ramp2 = $&ramp2"
+echo "width2 = $&width2"
+echo "time2 = $&time2"
+
+* hit 3
+meas tran hit3 when v(hit)=mid rise=3
+meas tran rise3 when v(ramp_on)=mid rise=3
+meas tran fall3 when v(ramp_on)=mid fall=3
+let before3 = fall3 - 3n
+meas tran stop3 when v(clk)=mid rise=1 td=$&before3
+meas tran rundown3 when v(rd)=mid rise=3
+meas tran vref3 find v(xdut.vref) at=$&hit3
+meas tran done3 when v(valid)=mid rise=3
+let read3 = done3 + 1n
+meas tran valid3 find v(valid) at=$&read3
+meas tran code3_0 find v(code0) at=$&read3
+meas tran code3_1 find v(code1) at=$&read3
+meas tran code3_2 find v(code2) at=$&read3
+meas tran code3_3 find v(code3) at=$&read3
+meas tran code3_4 find v(code4) at=$&read3
+meas tran code3_5 find v(code5) at=$&read3
+meas tran code3_6 find v(code6) at=$&read3
+meas tran code3_7 find v(code7) at=$&read3
+let ramp3 = stop3 - hit3
+let width3 = fall3 - rise3
+let time3 = done3 - hit3
+echo "ramp3 = $&ramp3"
+echo "width3 = $&width3"
+echo "time3 = $&time3"
+
+* hit 4
+meas tran hit4 when v(hit)=mid rise=4
+meas tran rise4 when v(ramp_on)=mid rise=4
+meas tran fall4 when v(ramp_on)=mid fall=4
+let before4 = fall4 - 3n
+meas tran stop4 when v(clk)=mid rise=1 td=$&before4
+meas tran rundown4 when v(rd)=mid rise=4
+meas tran vref4 find v(xdut.vref) at=$&hit4
+meas tran done4 when v(valid)=mid rise=4
+let read4 = done4 + 1n
+meas tran valid4 find v(valid) at=$&read4
+meas tran code4_0 find v(code0) at=$&read4
+meas tran code4_1 find v(code1) at=$&read4
+meas tran code4_2 find v(code2) at=$&read4
+meas tran code4_3 find v(code3) at=$&read4
+meas tran code4_4 find v(code4) at=$&read4
+meas tran code4_5 find v(code5) at=$&read4
+meas tran code4_6 find v(code6) at=$&read4
+meas tran code4_7 find v(code7) at=$&read4
+let ramp4 = stop4 - hit4
+let width4 = fall4 - rise4
+let time4 = done4 - hit4
+echo "ramp4 = $&ramp4"
+echo "width4 = $&width4"
+echo "time4 = $&time4"
+
+let over = v(xdut.v0) - v(xdut.vref)
+let clock = v(clk_cmp)
+wrdata rundown.txt over clock
+echo "vdd_dig = $&logic_level"
+echo "logic_level = $&logic_level"
+.endc
+.end
