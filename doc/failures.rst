@@ -138,22 +138,38 @@ Operating point at ss_cold
    The testbenches stopped at ss_cold with 'timestep too small' at the initial operating point,
    because with smp low both plates of C0 float and the junction leakage at -40 C is too small to
    define them. The testbenches driven without the logic now start with smp high, C0 tracking
-   vout through the first reset. In the whole-circuit testbenches the logic's outputs are low
-   until Icarus has run, so there a 1 TOhm shunt on every node (rshunt) lets gmin stepping
-   converge. It leaks 0.5 pA against the 250 nA restore current. With that shunt conversion_b
-   stops at ff_hot with 'timestep too small' at 7.9 us (listed as open), and bin_b, which had the
-   shunt at first, stopped the same way at ff_hot until the shunt was replaced by the smp start.
+   vout through the first reset, and the logic itself now holds smp high while rst_n is low.
 
 Logic outputs at the operating point
-   Before Icarus has run, the dac bridges hold every logic output low, so the operating point sees
-   the integrator out of reset with no dc path around CF. The rst_tac bridge is given a high level
-   for an unknown input, which did not change this, because the outputs are low and not unknown at
-   that point. The node shunt above is what lets this operating point converge.
+   d_cosim drives its outputs only from the first input event on, so the operating point of the
+   whole-circuit testbenches saw every logic output low: the integrator out of reset with no dc
+   path around CF and C0 floating. Newton, gmin stepping and source stepping all failed, and only
+   ngspice's transient fallback found a state. A power-on pulse from the testbench is now ORed
+   into rst_tac and smp, and range_q takes range_b, in the logic's digital domain until 30 ns,
+   when Icarus has run, so the operating point sees the logic's reset levels. Newton then
+   converges directly at tt, ss_cold and ff_hot.
+
+Stack nodes at ss_cold
+   With the reset levels in place, tt converged without the 1 TOhm node shunt but ss_cold still
+   gave NaN at the first Newton step, also with a 1 POhm shunt. The nodes between two off devices
+   in the leaves' stacked gates (ramp source, integrator and sampler drivers, comparator latch)
+   are defined only by subthreshold leakage, which at -40 C is too small. The 1 TOhm shunt stays
+   in the whole-circuit testbenches, with the reason written beside it.
 
 Range B conversions refused after power-up
    The first conversion_b run found no ramp, because the logic correctly blanks hits for 1024
-   cycles after range_q first changes to B at the re-arm that follows reset. The range B hits
-   now come after the blanking.
+   cycles after range_q first changes to B at the re-arm that follows reset, and the testbench
+   then simulated 6.4 us of idle blanking. range_q now follows range_b while rst_n is low, so the
+   bias settles in range B during the reset and the range B hits come right after it. The
+   blanking applies to a change after reset, which the logic testbench checks.
+
+First conversion after the start
+   The first hit of the conversion testbench, which is also the shortest, read one code low at tt
+   (17 for 18) and three high at ss_cold (21 for 18), while later hits and bin_a were right. C0
+   floated from the operating point through the reset and was connected to vout only at the
+   first re-arm, 37 ns before the hit. With smp held high in reset, C0 tracks vout from the
+   start and the first hit reads 18 at tt. vref_memory separates the start-up from the short
+   ramp by running the shortest hit first and again after a short one.
 
 Range fault raised an error, not a miss
    With the range_q polarity fault planted, range B ran all 16 fast units, so the restore took
