@@ -15,9 +15,21 @@ foreach ramp $ramps
   set number = "$&next"
   alterparam tramp = $ramp
   reset
-  save v(ramp_on) v(rd) v(clk_cmp) v(xdut.v0) v(xdut.vref)
-  tran 0.1n $&tend 0 1n
+  save v(ramp_on) v(rd) v(clk_cmp) v(cmp_read) v(xdut.v0) v(xdut.vref)
   let mid = logic_level / 2
+  stop when time > $&trd when v(cmp_read) > $&mid
+  tran 0.1n $&tend 0 1n
+
+  * the run goes on for 40 ns after the decision, so an early decision still leaves the crossing in the record;
+  * ngspice reports the pause at the decision as too many iterations, and the record is that of a full run
+  let decided = time[length(time) - 1]
+  if decided < tend - 1n
+    let until = decided + 40n
+    delete all
+    stop when time > $&until
+    resume
+  end
+  delete all
   let over = v(xdut.v0) - v(xdut.vref)
   meas tran width trig v(ramp_on) val=mid rise=1 targ v(ramp_on) val=mid fall=1
   meas tran start when v(rd)=mid rise=1

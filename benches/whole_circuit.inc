@@ -44,9 +44,12 @@ agate_range [d_range_q d_range_hold] d_range_start gate_or
 .model gate_and d_and rise_delay=1p fall_delay=1p
 
 * the dac bridge has no delay of its own, only its edges
-abridge_out [d_ramp_on d_rst_start d_smp_start d_rd d_clk_cmp d_range_start]
-+ [ramp_raw rst_raw smp_raw rd_raw clk_cmp_raw range_raw] to_analog
+abridge_out [d_ramp_on d_rd d_clk_cmp d_range_start] [ramp_raw rd_raw clk_cmp_raw range_raw] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd_dig} out_undef=0 t_rise=30p t_fall=30p
+
+* the first operating point is solved before any digital node is known, so unknown is the reset level
+abridge_start [d_rst_start d_smp_start] [rst_raw smp_raw] to_analog_start
+.model to_analog_start dac_bridge out_low=0 out_high={vdd_dig} out_undef={vdd_dig} t_rise=30p t_fall=30p
 abridge_code [d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_valid]
 + [code7 code6 code5 code4 code3 code2 code1 code0 valid] to_analog
 
