@@ -1,5 +1,5 @@
 # trim capacitor, square side in um
-set trim_side 3.3
+set trim_side 3.65
 
 set out_dir build/layout
 units microns

@@ -80,10 +80,10 @@ C {sg13g2_pr/cap_cmim.sym} 1800 -400 0 0 {name=CF w=14u l=14u m=1 model=cap_cmim
 C {lab_pin.sym} 1800 -430 0 0 {name=l46 lab=vin}
 C {lab_pin.sym} 1800 -370 0 0 {name=l47 lab=plate}
 T {cf, one 300 fF unit, top plate on vin} 1860 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 -400 0 0 {name=CFT w=3.3u l=3.3u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 -400 0 0 {name=CFT w=3.65u l=3.65u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 2100 -430 0 0 {name=l46t lab=vin}
 C {lab_pin.sym} 2100 -370 0 0 {name=l47t lab=plate}
-T {cf trim, 17 fF centres the gain at tt against about 90 fF on v0} 2160 -460 0 0 0.2 0.2 {}
+T {cf trim, 20 fF centres the gain at tt on the extracted core} 2160 -460 0 0 0.2 0.2 {}
 T {reset switches} 1760 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MS1N w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l48 lab=vin}
