@@ -26,7 +26,7 @@ build/xschem/%.spice: xschem/%.sch
 CORE_LEAVES := ramp_source tac sampler
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-core: build/core/core.spice build/core/bias_fixture.spice
+core: build/core/core.spice build/core/bias_fixture.spice build/core/bustac_leaves.spice
 
 build/core/core.spice: $(CORE_LEAVES:%=build/xschem/%.spice) spice/core.spice
 	@mkdir -p $(@D)
@@ -40,6 +40,13 @@ build/core/bias_fixture.spice: build/xschem/bias.spice
 	@mkdir -p $(@D)
 	sed -n -e 's/^\*\*\.subckt bias /.subckt bias_fixture /p' -e 's/^\*\*\.ends/.ends/p' \
 	  -e '/^[^*.]/p' $< > $@
+
+# bustac with the core built from its schematic leaves, for probes of the core's devices
+build/core/bustac_leaves.spice: spice/bustac.spice spice/core.spice
+	@mkdir -p $(@D)
+	{ sed -e 's/^\.subckt bustac /.subckt bustac_leaves /' -e 's/^\.ends bustac/.ends bustac_leaves/' \
+	    -e 's/ core$$/ core_leaves/' spice/bustac.spice; \
+	  sed -e 's/^\.subckt core /.subckt core_leaves /' -e 's/^\.ends core/.ends core_leaves/' spice/core.spice; } > $@
 
 layout: build/layout/core.gds
 
