@@ -150,3 +150,58 @@ Three more cases were found by reading the plan and the specification, without s
        comparator), clock the comparator from one cycle into every rundown as in a conversion,
        and read v0 - vref at the clock edges.
      - bin_a, bin_b and ramp_linearity at every corner.
+
+Review of the changes after the first circuit
+---------------------------------------------
+
+The changes that the first circuit forced were reviewed once more against the plan. R15 to R17
+belong to the start and stop edges (the ramp_gate leaf of kit cells), which are not built yet, so
+their fixes are not in the design and they stand open in signoff/pending under
+logic_start_stop_skew.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R15
+     - fatal
+     - With stop_en high only around the stop edge, the stop flop samples 0 at c1 while the hit
+       flop is still set, so ramp_on rises again and C0 tracks 18.75 ns of extra ramp.
+     - stop_en stays high until hit_clear_n has cleared the hit flop, and falls at least one
+       cycle before hit_clear_n rises.
+     - Not built yet. The logic still forms ramp_on from its own hit and stop flops.
+   * - R16
+     - serious
+     - A hit flop with D = hit_en clocks in 0 on a second detector edge 4 ns after the arm edge,
+       so a 9.25 ns ramp lasts 7.0 ns and a wrong code comes out valid.
+     - D tied high, and hits refused by holding hit_clear_n low.
+     - Not built yet.
+   * - R17
+     - serious
+     - hit_q reaches the arm flop 0.45 to 0.8 ns after the hit, so a hit just before its arm
+       edge takes the next stop edge and the conversion bench's first and last hits lose the
+       gain error.
+     - The delay budgeted in the T span and the count, test hits at least 1.5 ns from an arm
+       edge, whole-circuit bin widths over at least 100 codes.
+     - Not built yet.
+   * - R18
+     - serious
+     - An RC filter on vref with a corner well below 1 / 1.2 us takes 14 us or more to settle
+       from power-up, while range A arms 16 cycles after reset.
+     - The filter ahead of the vref follower has a time constant of at most 0.6 us, and rst_n is
+       held low for the start-up time after the supplies and iref are stable.
+     - startup at every corner (row startup_time), from vdd = 0 with the supplies and iref
+       ramped over 1 us.
+   * - R19
+     - serious
+     - conversion_b spent 73% of its run in the 1024-cycle blanking that follows power-up into
+       range B, so no 5 minute budget could hold.
+     - range_q follows range_b while rst_n is low, so a range B testbench starts settled in
+       range B, and the blanking applies to a change after reset.
+     - conversion_b (hits right after the reset), the logic testbench (range_q follows range_b
+       in reset, blanking after a change), and the bench times in the README.
