@@ -1,8 +1,6 @@
-"""Loop gain of the integrator's gain-boost amplifier, and the slope of a ramp as the boost settles.
-
-The boost loop closes inside tac (boost output gn drives the cascode gate, whose source na is the
-boost input), so it cannot be cut at a pin. A copy of this run's tac is made with the cascode gate
-brought out on its own port, and the loop is cut there by Tian's double injection.
+"""The boost loop closes inside tac (gn drives the cascode gate, whose source na is the boost input),
+so it cannot be cut at a pin. This run's tac is copied with the cascode gate on a port of its own,
+and the loop is cut there by Tian's double injection.
 """
 
 import os
