@@ -59,7 +59,7 @@ crossed: netlists
 # comparator offset over 30 mismatch samples at typical, recorded in doc/
 comparator-offset: netlists
 	@mkdir -p build/offset
-	signoff sim benches/blocks.toml comparator_offset --corner tt --samples 30 > build/offset/run.log 2>&1
+	signoff sim -j 2 benches/blocks.toml comparator_offset --corner tt --samples 30 > build/offset/run.log 2>&1
 	python3 benches/offset_report.py build/offset/run.log doc/comparator_offset.rst
 
 test-python:

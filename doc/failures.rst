@@ -134,6 +134,11 @@ Clear timed by leakage
    an order of magnitude over process and temperature. The node is now discharged by one 0.5 uA
    unit on vbnp into a 21 fF MIM, so the clear follows iref (26 ns after the last clock at tt).
 
+Offset spread
+   Over 30 mismatch samples at tt the comparator offset has a mean of 0.12 mV and a sigma of
+   2.74 mV (comparator_offset), against 1.5 mV in the budget. The 1 um2 latch pair behind a
+   preamplifier gain of 5 to 7 is the likely cause. This is open.
+
 Decision near the trip at ff_hot
    At ff_hot the coarse ramp found the trip at -1.72 mV, the fine ramp saw out rise last only at
    its top (-1.55 mV), and in the step test out was already high 0.2 mV below that trip, before
