@@ -136,8 +136,8 @@ Clear timed by leakage
 
 Offset spread
    Over 30 mismatch samples at tt the comparator offset has a mean of 0.12 mV and a sigma of
-   2.74 mV (comparator_offset), against 1.5 mV in the budget. The 1 um2 latch pair behind a
-   preamplifier gain of 5 to 7 is the likely cause. This is open.
+   2.74 mV (comparator_offset), against 1.5 mV in the budget. The share of the preamplifier
+   pair and of the 1 um2 latch pair behind it has not been separated yet. This is open.
 
 Decision near the trip at ff_hot
    At ff_hot the coarse ramp found the trip at -1.72 mV, the fine ramp saw out rise last only at
