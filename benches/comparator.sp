@@ -111,7 +111,7 @@ set clear_ns = "$&clear_ns"
 
 * fine ramp, 0.01 mV per cycle around the coarse trip
 * it starts 0.6 mV below the coarse trip, because the preamplifier lags the coarse ramp by a few
-* tenths of a millivolt, and the trip is the last rise of out after out was seen low
+* tenths of a millivolt, and the trip is the first rise of out, which must start low
 let lo_fine = trip_coarse - 0.6m
 let hi_fine = trip_coarse + 0.15m
 alterparam vlo = $&lo_fine
@@ -123,10 +123,8 @@ tran 20p 500n
 let trip = 1
 let t_up = -1
 let out_low = 1
-meas tran t_up when v(out)=$half rise=last td=20n
-if t_up > 0
-  meas tran out_low min v(out) from=20n to=$&t_up
-end
+meas tran out_low find v(out) at=20n
+meas tran t_up when v(out)=$half rise=1 td=20n
 if (t_up > 0) & (out_low < 0.2 * $half)
   meas tran vp find v(inp_source) at=$&t_up
   meas tran vn find v(ref_source) at=$&t_up

@@ -52,7 +52,7 @@ end
 
 * fine ramp, 0.04 mV per cycle around the coarse trip
 * it starts 1 mV below the coarse trip, because the preamplifier lags the coarse ramp by about
-* half a millivolt, and the trip is the last rise of out after out was seen low
+* half a millivolt, and the trip is the first rise of out, which must start low
 let lo_fine = trip_coarse - 1m
 let hi_fine = trip_coarse + 0.2m
 alterparam vlo = $&lo_fine
@@ -63,10 +63,8 @@ tran 20p 215n
 let trip = 1
 let t_up = -1
 let out_low = 1
-meas tran t_up when v(out)=$half rise=last td=20n
-if t_up > 0
-  meas tran out_low min v(out) from=20n to=$&t_up
-end
+meas tran out_low find v(out) at=20n
+meas tran t_up when v(out)=$half rise=1 td=20n
 if (t_up > 0) & (out_low < 0.2 * $half)
   meas tran vp find v(inp_source) at=$&t_up
   meas tran vn find v(ref_source) at=$&t_up

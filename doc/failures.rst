@@ -139,12 +139,12 @@ Offset spread
    2.74 mV (comparator_offset), against 1.5 mV in the budget. The share of the preamplifier
    pair and of the 1 um2 latch pair behind it has not been separated yet. This is open.
 
-Decision near the trip at ff_hot
-   At ff_hot the coarse ramp found the trip at -1.72 mV, the fine ramp saw out rise last only at
-   its top (-1.55 mV), and in the step test out was already high 0.2 mV below that trip, before
-   the step (comparator, with the 3 uA tail on vbnp). The decision near the trip therefore
-   depends on the decisions before it at ff_hot, and the decision time is not measured there.
-   This is open.
+Decision near the trip at tt and ff_hot
+   With the 3 uA tail on vbnp, out kept toggling over the fine ramp after its first rise at tt,
+   ff_hot and ff_low_hot, so the last rise came at the end of the ramp and the step test found
+   out already high (comparator, decision_ns = 99). At ss_cold and ss_high_cold it decided in
+   1.14 and 0.55 ns. The rundown stops at the first rise, so the toggling after it costs no count,
+   but its cause and the decision time at those corners with the first-rise trip are open.
 
 Testbenches
 -----------
@@ -163,7 +163,9 @@ Fine ramp starting above the trip
    The comparator testbench started its fine ramp 0.35 mV below the trip found by the coarse ramp,
    but the preamplifier lags the coarse ramp by about 0.3 mV, so the comparator could already be
    above its trip at the first edge and the offset was read at the start level. The fine ramp now
-   starts 0.6 mV below, and the trip is the last rise of out after out was seen low.
+   starts 0.6 mV below, and the trip is the first rise of out, which must start low. Taking the
+   last rise instead read the trip at the end of the ramp at tt and ff_hot, because out toggles
+   for a while above the trip there.
 
 Crossing of a noisy node
    The first bin-width benches took the first crossing of v0 through vref, which the kickback
