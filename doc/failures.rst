@@ -137,7 +137,9 @@ Clear timed by leakage
 Offset spread
    Over 30 mismatch samples at tt the comparator offset has a mean of 0.12 mV and a sigma of
    2.74 mV (comparator_offset), against 1.5 mV in the budget. The share of the preamplifier
-   pair and of the 1 um2 latch pair behind it has not been separated yet. This is open.
+   pair and of the 1 um2 latch pair behind it has not been separated yet. These samples took the
+   last rise of out on the fine ramp, which can read up to 1.2 mV high, so the recorded page must
+   be made again with the first-rise trip. This is open.
 
 Decision near the trip at tt and ff_hot
    With the 3 uA tail on vbnp, out kept toggling over the fine ramp after its first rise at tt,
