@@ -16,7 +16,8 @@ vhit hit_source 0 pwl(0 0
 .control
 set num_threads=1
 save v(clk) v(hit) v(ramp_on) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) i(vdd)
-tran 0.1n $&tend 0 1n
+* at ff_hot a step of up to 1 ns stopped the first rundown with 'timestep too small'; 0.3 ns costs nothing at tt
+tran 0.1n $&tend 0 0.3n
 let mid = logic_level / 2
 
 * hit 1

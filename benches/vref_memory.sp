@@ -20,7 +20,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(hit) v(ramp_on) v(rd) v(clk_cmp) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(xdut.v0) v(xdut.vref)
-tran 0.1n $&tend 0 1n
+* at ff_hot a step of up to 1 ns stopped the first rundown with 'timestep too small'; 0.3 ns costs nothing at tt
+tran 0.1n $&tend 0 0.3n
 let mid = logic_level / 2
 
 * hit 1
