@@ -154,7 +154,9 @@ Stack nodes at ss_cold
    gave NaN at the first Newton step, also with a 1 POhm shunt. The nodes between two off devices
    in the leaves' stacked gates (ramp source, integrator and sampler drivers, comparator latch)
    are defined only by subthreshold leakage, which at -40 C is too small. The 1 TOhm shunt stays
-   in the whole-circuit testbenches, with the reason written beside it.
+   in the whole-circuit testbenches, with the reason written beside it. With the shunt, the first
+   operating point of the range A testbenches at tt still needs the transient fallback, while
+   ss_cold, ff_hot and range B converge by gmin stepping. This is listed as open.
 
 Range B conversions refused after power-up
    The first conversion_b run found no ramp, because the logic correctly blanks hits for 1024
@@ -178,4 +180,7 @@ Range fault raised an error, not a miss
 
 Convergence at ff_hot
    Without the node shunt, one of ten mismatch samples of bin_a at ff_hot stopped with 'timestep
-   too small' at node iref 344 ns into the run. It is listed as open.
+   too small' at node iref 344 ns into the run, and once C0 tracked in reset the conversion
+   testbench stopped the same way at ff_hot 334 ns into its first rundown. Both pass with steps of
+   at most 0.3 ns, which costs nothing in the whole circuit and moves the bin width at tt from
+   97.57 to 98.06 ps, towards the figure that reltol 1e-4 gives.
