@@ -170,8 +170,10 @@ First conversion after the start
    (17 for 18) and three high at ss_cold (21 for 18), while later hits and bin_a were right. C0
    floated from the operating point through the reset and was connected to vout only at the
    first re-arm, 37 ns before the hit. With smp held high in reset, C0 tracks vout from the
-   start and the first hit reads 18 at tt. vref_memory separates the start-up from the short
-   ramp by running the shortest hit first and again after a short one.
+   start and the first hit reads 18 at tt and at ss_cold. vref_memory separates the start-up from
+   the short ramp by running the shortest hit first and again after a short one: at ss_cold the
+   first restore differs from the later one by 0.43 LSB, and the later short hits read 19 for 18
+   (+0.92 LSB), which is the short-ramp error of that corner and not a start-up effect.
 
 Range fault raised an error, not a miss
    With the range_q polarity fault planted, range B ran all 16 fast units, so the restore took
