@@ -205,3 +205,95 @@ logic_start_stop_skew.
        range B, and the blanking applies to a change after reset.
      - conversion_b (hits right after the reset), the logic testbench (range_q follows range_b
        in reset, blanking after a change), and the bench times in the README.
+
+Repairs after the first circuit
+-------------------------------
+
+The first circuit's netlists and figures were read once more after it converted at tt. Each case
+below was found there, and its fix is in the design. The figures are schematic figures from
+`signoff sim` runs of signoff/bustac.toml at the corner named, one testbench and corner a run,
+unless the core is named as extracted. The rows in the last column are also judged at every
+corner by the CI run that the README's results table names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 9 30 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - vref was 2 uA of mirrored current through 280 kOhm of rppd with almost no filtering, so
+       its noise (552 uV rms above 50 kHz at tt) made 40 ps of a 67 ps estimate.
+     - serious
+     - The generator runs at 4 uA through half the resistance, and an rppd and seven MIM units
+       (about 0.56 us) filter it ahead of the follower. vref's noise above 50 kHz is 205 uV rms
+       at tt, 162 uV at ss_cold and 201 uV at ff_hot, still above the plan's 100 uV, because
+       the mirror devices of the generator dominate.
+     - noise (vref_uv, vref_ps) at every corner, and startup for the filter's settling.
+   * - The preamplifier's tail came from a PMOS with its gate on vss, so its current followed
+       no reference.
+     - serious
+     - The tail is six 0.5 uA units on vbnp, a new line of the bias tree, 3 uA in all. A 6 uA
+       tail halved the comparator noise but left the latch inputs too low at ss_cold.
+     - comparator at every corner, noise (comparator_ps 20.7 ps at tt).
+   * - A 17 fF trim beside CF centred the gain against about 90 fF on v0 that is not MIM.
+     - minor
+     - Not reduced. The preamplifier's input pair is unchanged, and the gain was re-centred once
+       on the extracted core with a 3.65 um trim (about 20 fF): bin_a gives 97.71 ps at tt
+       without mismatch.
+     - bin_a and conversion_lsb at every corner, on the extracted core.
+   * - The first conversion after the start read 17 for 18 at tt and 21 for 18 at ss_cold,
+       because C0 floated from the operating point until the first re-arm, 37 ns before the
+       hit.
+     - serious
+     - The logic holds smp high while rst_n is low, so C0 tracks vout through the reset.
+       vref_memory runs the shortest hit first and again after a short one, which separates a
+       start-up error from a short-ramp error.
+     - conversion_error_corners (a row of the project's own, at most 2 LSB at every corner) and
+       vref_memory at ss_cold.
+   * - The whole-circuit testbenches reached their operating point only through ngspice's
+       transient fallback, because the logic's outputs are low before Icarus has run.
+     - serious
+     - A power-on pulse of the testbench gives rst_tac, smp and range_q their reset levels in the
+       logic's digital domain until Icarus has run. Newton then converges at ss_cold and ff_hot.
+       The 1 TOhm node shunt stays, because nodes between two off devices in stacked gates are
+       defined only by subthreshold leakage at -40 C. It leaks 0.5 pA against the 250 nA restore
+       current.
+     - conversion, conversion_b and vref_memory; the conversion testbench at tt still takes the
+       fallback (open, listed).
+   * - The gain-boost amplifier of the integrator's cascode is a feedback loop of its own, and
+       no run showed it stable.
+     - serious
+     - None needed. Its loop, cut at the cascode gate by double injection, has 70.6 to 71.0 deg
+       at the three corners, and the ramp slope settles within 0.5% in 14 to 17 ns.
+     - boost_loop (row boost_stability, at least 60 deg at every corner).
+   * - The comparator latch was cleared by a node leaking through off-state NMOS onto a small
+       MIM, a time constant that moves tenfold over process and temperature.
+     - serious
+     - One 0.5 uA unit on vbnp discharges a 3.7 um MIM, so the clear follows iref. It clears
+       24 to 29 ns after the last clock, with 17.6 ns or more of margin against a clear between
+       two evaluations and 101 ns or more against the next c7, at the three corners and at
+       three of the four crossed corners (the fourth was not run to its end).
+     - comparator (clear_ns, hold_margin_ns, clear_margin_ns) in the block configuration and in
+       benches/crossed.toml.
+   * - headroom_mv mixed the steering switches, which may sit in triode, with the sources and
+       cascodes, which must not.
+     - minor
+     - headroom prints the least margin of the sources and cascodes (headroom_mv) and the
+       steering devices apart (steering_margin_mv), on the core's schematic leaves, because the
+       extracted core has no device to probe. At tt the sources keep 126 mV and the steering
+       devices -134 mV.
+     - headroom (row source_headroom, at least 50 mV at every corner).
+   * - A CF reset draws CF times the last ramp's amplitude from vref, so a conversion could
+       depend on the one before it.
+     - serious
+     - Shown by simulation: the shortest hit after a full-scale hit against the same hit after a
+       short one, from the restore time.
+     - vref_memory at ss_cold (row vref_memory, at most 0.25 LSB).
+   * - A whole-circuit testbench took 9.5 to 18 minutes and CI 42 minutes on 8 cores.
+     - serious
+     - range_q follows range_b in reset (R19). KLU, looser trtol and fewer saved vectors were
+       tried, and trtol 7 halved the time but moved two codes, so it is not used
+       (doc/simulation_time.rst).
+     - The CI times in the README.
