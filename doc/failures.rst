@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry names a failure seen in simulation of the schematics, its cause and the fix taken.
+Each entry names a failure seen in simulation or in the layout checks, its cause and the fix taken.
 Every figure is a schematic figure at tt unless a corner is named, from the testbench that the
 section names.
 
@@ -118,6 +118,36 @@ Gain high by 5.6%
    besides C0, so the conversion gain was 67.6 instead of 64 (bin_a, tt, 92.4 ps). A 17 fF trim
    unit beside CF centres the gain at tt.
 
+Preamplifier tail without a reference
+   The preamplifier tail was set by a PMOS with its gate on vss, so it followed no reference. The
+   tail is now six 0.5 uA units on vbnp from the bias tree (3 uA).
+
+Preamplifier tail at 6 uA
+   Twelve tail units halved the input noise (136 uV rms at tt), but the triode loads then dropped
+   0.4 V, so at ss_cold the latch inputs sat too low and the comparator never fired (comparator),
+   and at tt the first conversion after power-up read code 14 for an ideal 18, because the pair
+   drew charge from v0 over the first 20 counts of the rundown (conversion). The tail went back to
+   3 uA, which leaves 281 uV rms at tt.
+
+Clear timed by leakage
+   The latch clear waited for a 45 fF MIM to leak through three long NMOS, whose current moves by
+   an order of magnitude over process and temperature. The node is now discharged by one 0.5 uA
+   unit on vbnp into a 21 fF MIM, so the clear follows iref (26 ns after the last clock at tt).
+
+Offset spread
+   Over 30 mismatch samples at tt the comparator offset has a mean of 0.12 mV and a sigma of
+   2.74 mV (comparator_offset), against 1.5 mV in the budget. The share of the preamplifier
+   pair and of the 1 um2 latch pair behind it has not been separated yet. These samples took the
+   last rise of out on the fine ramp, which can read up to 1.2 mV high, so the recorded page must
+   be made again with the first-rise trip. This is open.
+
+Decision near the trip at tt and ff_hot
+   With the 3 uA tail on vbnp, out kept toggling over the fine ramp after its first rise at tt,
+   ff_hot and ff_low_hot, so the last rise came at the end of the ramp and the step test found
+   out already high (comparator, decision_ns = 99). At ss_cold and ss_high_cold it decided in
+   1.14 and 0.55 ns. The rundown stops at the first rise, so the toggling after it costs no count,
+   but its cause and the decision time at those corners with the first-rise trip are open.
+
 Core layout
 -----------
 
@@ -165,36 +195,6 @@ Sampled ramp bent by the steering tail
    coupling taken out of the extracted netlist, a ramp-only testbench on the core fell from 0.173
    to 0.039 LSB. Both steering tails now have an empty track on each side, the tail carries
    36 fF, the ramp-only testbench gives 0.068 LSB and ramp_linearity 0.079 LSB.
-
-Preamplifier tail without a reference
-   The preamplifier tail was set by a PMOS with its gate on vss, so it followed no reference. The
-   tail is now six 0.5 uA units on vbnp from the bias tree (3 uA).
-
-Preamplifier tail at 6 uA
-   Twelve tail units halved the input noise (136 uV rms at tt), but the triode loads then dropped
-   0.4 V, so at ss_cold the latch inputs sat too low and the comparator never fired (comparator),
-   and at tt the first conversion after power-up read code 14 for an ideal 18, because the pair
-   drew charge from v0 over the first 20 counts of the rundown (conversion). The tail went back to
-   3 uA, which leaves 281 uV rms at tt.
-
-Clear timed by leakage
-   The latch clear waited for a 45 fF MIM to leak through three long NMOS, whose current moves by
-   an order of magnitude over process and temperature. The node is now discharged by one 0.5 uA
-   unit on vbnp into a 21 fF MIM, so the clear follows iref (26 ns after the last clock at tt).
-
-Offset spread
-   Over 30 mismatch samples at tt the comparator offset has a mean of 0.12 mV and a sigma of
-   2.74 mV (comparator_offset), against 1.5 mV in the budget. The share of the preamplifier
-   pair and of the 1 um2 latch pair behind it has not been separated yet. These samples took the
-   last rise of out on the fine ramp, which can read up to 1.2 mV high, so the recorded page must
-   be made again with the first-rise trip. This is open.
-
-Decision near the trip at tt and ff_hot
-   With the 3 uA tail on vbnp, out kept toggling over the fine ramp after its first rise at tt,
-   ff_hot and ff_low_hot, so the last rise came at the end of the ramp and the step test found
-   out already high (comparator, decision_ns = 99). At ss_cold and ss_high_cold it decided in
-   1.14 and 0.55 ns. The rundown stops at the first rise, so the toggling after it costs no count,
-   but its cause and the decision time at those corners with the first-rise trip are open.
 
 Testbenches
 -----------
