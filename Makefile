@@ -121,7 +121,7 @@ test: test-python test-rtl signoff
 
 # results table of the README, from the values.csv of a named signoff run
 RESULTS_RUN ?= build/signoff
-RESULTS_CONFIGS := signoff/bustac.toml
+RESULTS_CONFIGS := signoff/bustac.toml signoff/core.toml
 
 results:
 	@test -n "$(RUN_LABEL)" || { echo "name the run: make results RUN_LABEL='...'"; exit 1; }
