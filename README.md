@@ -25,64 +25,68 @@ ratio of only 16:1. In range B half of the fast units are switched off and one c
  |         |     +------>|   sampler   |<---+------->|   comparator   |
  +---------+     |       |  C0, I_S    |             |   StrongARM    |
                  |       +-------------+             +-------^--------+
-                 +-------------------------------------------+ vref
+                 +-------------------------------------------+ vref, vbnp
 ```
 
 ## Results
 
-Every figure below is from the schematics (xschem leaves, hand-written levels above them, kit
-devices with junction areas from their widths, estimated wire loads), simulated by `signoff sim`
-of signoff/bustac.toml at the corner named, one testbench and one corner a run. None comes from the
-model or an extracted layout, because neither exists yet. The last `signoff run` of CI gives the
-same rows at every corner, and its verdict is SIGNOFF OPEN while the items of signoff/pending stand.
+The table is written by `make results` from the values.csv of one whole `signoff run` of each
+configuration, which the table's first line names. Its source column says whether a figure came
+from the extracted core (capacitance only, with the bias tree, the comparator and the kit
+buffers as schematics with estimated wire loads) or from schematics alone. The rows are the
+specification's, from signoff/bustac.limits.toml, and the project's own, from
+signoff/bustac.toml and signoff/core.toml. A row listed in signoff/pending is still open.
 
-| row | limit | tt | ss_cold | ff_hot | testbench |
-|---|---|---|---|---|---|
-| conversion_error | 2 LSB, tt | 0.05 LSB (codes 18, 80, 142; ideal 18, 80, 142) | 2.92 LSB, not judged | 1.05 LSB, not judged | conversion |
-| conversion_lsb | 89.88 to 105.47 ps | 97.65 ps | 99.24 ps | 98.45 ps | conversion |
-| conversion_time_a | 1400 ns | 1257 ns | 1263 ns | 1251 ns | conversion |
-| conversion_time_b | 1400 ns | 1276 ns | 1282 ns | 1269 ns, from a run without the node shunt; open | conversion_b |
-| analog_power | 150 uW, tt | 92.3 uW | 78.1 uW | 106.4 uW | conversion |
-| bin_width_a, 10 mismatch samples | 89.88 to 105.47 ps | 97.21 to 98.61 ps | 96.49 to 98.88 ps, with the node shunt | 97.87 to 100.13 ps, with the node shunt; open | bin_a |
-| bin_width_b | 179.69 to 210.92 ps | 194.96 ps | 194.62 ps | 196.59 ps | bin_b |
-| ramp_nonlinearity | 1 LSB | 0.035 LSB | 0.049 LSB | 0.063 LSB | ramp_linearity |
-| tac_stability | 60 deg | 80.4 deg | 71.3 deg | 80.0 deg | tac_loop |
-| noise (stretch, an estimate from .noise) | 30 ps | 67.0 ps | 53.6 ps | 71.3 ps | noise |
+<!-- results: written by make results, do not edit -->
+<!-- end of results -->
 
-The model rows (dnl_a, inl_a, inl_b, model_agreement), the logic's bench and flow rows, the layout
-and the datasheet are not built yet and stand in signoff/pending. The conversion_b figures at
-ss_cold and ff_hot that are not rows show what is still open: after the 6.4 us blanking that
-follows power-up into range B, the first conversion at ff_hot read code 23 for an ideal 17,
-because the integrator leaks while it waits and the 512-cycle refresh is not built yet. Range A at
-ss_cold reads up to 3 codes high for the shortest ramp.
+tac_loop, boost_loop, noise and headroom simulate the core's schematic leaves, because they
+break a loop inside the core, run .noise on single blocks or probe the core's devices. Every
+other testbench of signoff/bustac.toml simulates the extracted core. The model rows (dnl_a,
+inl_a, inl_b, model_agreement) and the logic's bench and flow rows are not built yet and stand in
+signoff/pending, with the other open items.
 
-Other figures of these runs (schematic, tt / ss_cold / ff_hot):
+Further records, each run outside CI and written down with its run: the crossed corners of
+every block (doc/crossed_corners.rst), the comparator's offset over 30 mismatch samples
+(doc/comparator_offset.rst), the conversion_b mismatch run (doc/conversion_b_mismatch.rst), the
+simulation-time study (doc/simulation_time.rst), the design review (doc/design_review.rst) and
+the design failures (doc/failures.rst).
 
-| figure | tt | ss_cold | ff_hot | testbench |
-|---|---|---|---|---|
-| restore error of the 16 ramps against their best line | 0.030 LSB | 0.49 LSB | 0.046 LSB | ramp_linearity |
-| least saturation margin of a source, cascode or steering device | -134 mV (slow steering) | -78 mV (fast steering) | -186 mV (slow steering) | ramp_linearity |
-| integrator gain at the bottom of the swing | 63.7 dB | 67.3 dB | 56.3 dB | tac_loop |
-| integrator time constant with C0 | 2.90 ns | 2.26 ns | 3.76 ns | tac_loop |
-| noise parts: fast source, comparator, CF reset, vref | 20.7, 21.2, 42.2, 40.4 ps | 19.9, 15.6, 32.8, 31.5 ps | 21.3, 26.4, 44.0, 41.4 ps | noise |
+## Layout
 
-The steering devices sit below saturated cascodes and leave the currents unchanged (the ramp
-source's current moves 0.0035% over vin), but they miss the plan's 50 mV margin. The integrator
-misses its 60 dB and 3 ns budgets at ff_hot. The noise estimate is dominated by vref and the CF
-reset, which the plan's noise budget did not count. These stand as open design work.
+![core layout](doc/core_layout.png)
 
-One whole-circuit run (conversion, three hits over 3.3 us) took about 9.5 minutes at tt on one
-core; conversion_b, which waits out the blanking, took about 18 minutes. The whole `signoff run`
-of CI took about 42 minutes on 8 cores, 35 of them in the spec check, which is over the 30 minutes
-aimed at. conversion_b at ff_hot stops with 'timestep too small' when the whole circuit carries the
-1 TOhm node shunt that its ss_cold operating point needs, so that row stands in signoff/pending.
-In the same run one of the 30 bin_a samples (ff_hot, sample 5) stopped with 'timestep too small',
-so bin_width_a stands there too until that sample converges.
+The core (ramp source, integrator and C0 sampler) is drawn by layout/core.tcl, which `make
+layout` runs in Magic. The kit's generators draw every transistor and MIM unit, and the script
+places and wires them: Metal2 stubs from each terminal into Metal3 tracks in a channel beside
+each row, Metal4 spines between channels near their own terminals, and Metal5 and TopMetal1 tabs
+from the capacitor plates into Metal4 lines in the gaps of the capacitor array. From the bottom
+up the core holds the NMOS row (integrator input and cascode, reset switches, bottom-plate
+switch and the NMOS drivers), the PMOS row (integrator load and cascode, boost amplifier, the
+PMOS drivers, and the sampler's top-switch PMOS in its own n-well on vout), the source array and
+the capacitor array, each row in its own guard ring.
+
+The 16 fast units and the slow unit form a two-row array with a dummy at each end of each row
+and one at the centre of the row without the slow unit. vbp and vbp_hi units alternate along and
+between the rows, so both groups have their centroid at the array's centre, where the slow unit
+sits, and each cascode stands in the facing row. The capacitors form a 5 by 5 array of 14 um
+units with CF in the centre, C0's four units on the corners of the inner 3 by 3, dummies between
+and around them, and the 3.65 um trim in the ring beside CF. vin, vout, v0 and the integrator's
+plate are kept apart by a supply track or an empty one in every channel, and the steering tails
+have empty tracks on both sides, because their coupling bent the sampled ramp. The core measures
+133.7 by 207.7 um. signoff/core.toml checks its DRC (the kit's KLayout deck), its LVS (Magic and
+netgen) and one row on the core alone, and plants a layout fault that leaves one C0 unit
+unconnected.
+
+## Simulation time
+
+CI_TIME_PLACEHOLDER
 
 ## Setting up
 
 The machine needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice with d_cosim and Icarus Verilog
-support, xschem, Icarus Verilog and `signoff`. `signoff` is the project's sign-off command and a
+support, xschem, Magic, Icarus Verilog and `signoff`, and KLayout's Python module in
+`$PYTHON_EXE` for the layout picture. `signoff` is the project's sign-off command and a
 tool that the project needs. Only its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN`
 means that every failing item is on the list of open items, signoff/pending.
 
@@ -100,10 +104,11 @@ signoff/), as CI runs them:
 | folder | content |
 |---|---|
 | xschem/ | leaf blocks as xschem schematics: bias, ramp_source, tac, sampler, comparator |
+| layout/ | the Magic Tcl script that draws the core, and the script of its picture |
 | spice/ | hand-written levels above the leaves: core (ramp source, integrator, sampler) and bustac |
 | rtl/ | the conversion-control logic, bustac_ctrl |
 | benches/ | ngspice testbenches, one a [[bench]] of signoff/bustac.toml |
 | bustac/ | the Python measurement code that the testbenches call after ngspice |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
+| signoff/ | the sign-off configurations (bustac and the drawn core), the locked limits and the list of open items |
 | tests/ | unit tests, the logic testbench and planted faults |
-| doc/ | the design review and the design failures |
+| doc/ | the design review, the design failures, the records of runs outside CI, the results behind the README's table |
