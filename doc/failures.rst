@@ -196,6 +196,20 @@ Sampled ramp bent by the steering tail
    to 0.039 LSB. Both steering tails now have an empty track on each side, the tail carries
    36 fF, the ramp-only testbench gives 0.068 LSB and ramp_linearity 0.079 LSB.
 
+Codes low on the extracted core
+   On the extracted core the conversion read 17, 79 and 140 for ideal 18, 80 and 142 at tt
+   (2.04 LSB) and 15, 76 and 138 at ss_cold, while bin_a was centred. The sampled ramps of
+   ramp_linearity showed why: the intercept of their best line grew from 1.1 LSB on the schematic
+   to 6.0 LSB on the extracted core at ss_cold (2.1 to 3.4 LSB at tt), so every ramp came out a
+   constant 0.5 ns short. The two steering gates of the ramp source carried about 30 fF of wiring
+   each, 16 fF of it between them, and their minimum drivers (0.5 um NMOS, 2 um PMOS stacks)
+   slowed the edges that start and stop the ramp. With every capacitor on the two gates taken out
+   of the extracted netlist the intercept fell to 2.0 LSB, while separating the two gate tracks
+   left 8.7 fF between them and raised it to 7.2 LSB, because the longer tracks carried more
+   capacitance to ground. The gate drivers are now 1.5 um NMOS and 4 um PMOS stacks, which bring
+   the intercept to 1.8 LSB at ss_cold on the extracted core (two-ramp runs of ramp_linearity's
+   deck).
+
 Testbenches
 -----------
 

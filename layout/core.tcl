@@ -173,10 +173,10 @@ set p_devices {
     {sg13_lv_pmos 1 0.13 1 t_s0_b t_s0 vdd}
     {sg13_lv_pmos 1 0.13 1 r_on_b ramp_on vdd}
     {sg13_lv_pmos 1 0.13 1 r_on_x r_on_b vdd}
-    {sg13_lv_pmos 2 0.13 1 r_stack_on r_on_x vdd}
-    {sg13_lv_pmos 2 0.13 1 r_gate_on r_gate_off r_stack_on}
-    {sg13_lv_pmos 2 0.13 1 r_stack_off r_on_b vdd}
-    {sg13_lv_pmos 2 0.13 1 r_gate_off r_gate_on r_stack_off}
+    {sg13_lv_pmos 4 0.13 1 r_stack_on r_on_x vdd}
+    {sg13_lv_pmos 4 0.13 1 r_gate_on r_gate_off r_stack_on}
+    {sg13_lv_pmos 4 0.13 1 r_stack_off r_on_b vdd}
+    {sg13_lv_pmos 4 0.13 1 r_gate_off r_gate_on r_stack_off}
     {sg13_lv_pmos 1 0.13 1 s_smp_b smp vdd}
     {sg13_lv_pmos 1 0.13 1 s_rd_b rd vdd}
     {sg13_lv_pmos 1 0.13 1 s_rd_x s_rd_b vdd}
@@ -223,10 +223,10 @@ set n_devices {
     {sg13_lv_nmos 4 2 1 r_dump r_dump vss}
     {sg13_lv_nmos 0.5 0.13 1 r_on_b ramp_on vss}
     {sg13_lv_nmos 0.5 0.13 1 r_on_x r_on_b vss}
-    {sg13_lv_nmos 0.5 0.13 1 r_gate_on r_on_x vss}
-    {sg13_lv_nmos 0.5 0.13 1 r_gate_on r_gate_off vss}
-    {sg13_lv_nmos 0.5 0.13 1 r_gate_off r_on_b vss}
-    {sg13_lv_nmos 0.5 0.13 1 r_gate_off r_gate_on vss}
+    {sg13_lv_nmos 1.5 0.13 1 r_gate_on r_on_x vss}
+    {sg13_lv_nmos 1.5 0.13 1 r_gate_on r_gate_off vss}
+    {sg13_lv_nmos 1.5 0.13 1 r_gate_off r_on_b vss}
+    {sg13_lv_nmos 1.5 0.13 1 r_gate_off r_gate_on vss}
     {sg13_lv_nmos 0.3 9 1 s_slow_dump s_slow_dump vss}
     {sg13_lv_nmos 0.5 0.13 1 s_smp_b smp vss}
     {sg13_lv_nmos 0.5 0.13 1 s_rd_b rd vss}

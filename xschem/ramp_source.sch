@@ -214,42 +214,42 @@ C {lab_pin.sym} -780 370 0 0 {name=l160 lab=on_x}
 C {lab_pin.sym} -820 400 0 0 {name=l161 lab=on_b}
 C {lab_pin.sym} -780 430 0 0 {name=l162 lab=vss}
 C {lab_pin.sym} -780 400 0 0 {name=l163 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1000 600 0 0 {name=MG1PA l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1000 600 0 0 {name=MG1PA l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -980 570 0 0 {name=l164 lab=vdd}
 C {lab_pin.sym} -980 630 0 0 {name=l165 lab=stack_on}
 C {lab_pin.sym} -1020 600 0 0 {name=l166 lab=on_x}
 C {lab_pin.sym} -980 600 0 0 {name=l167 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1000 700 0 0 {name=MG1PB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1000 700 0 0 {name=MG1PB l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -980 670 0 0 {name=l168 lab=stack_on}
 C {lab_pin.sym} -980 730 0 0 {name=l169 lab=gate_on}
 C {lab_pin.sym} -1020 700 0 0 {name=l170 lab=gate_off}
 C {lab_pin.sym} -980 700 0 0 {name=l171 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1000 800 0 0 {name=MG1NA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1000 800 0 0 {name=MG1NA l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -980 770 0 0 {name=l172 lab=gate_on}
 C {lab_pin.sym} -1020 800 0 0 {name=l173 lab=on_x}
 C {lab_pin.sym} -980 830 0 0 {name=l174 lab=vss}
 C {lab_pin.sym} -980 800 0 0 {name=l175 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -880 800 0 0 {name=MG1NB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -880 800 0 0 {name=MG1NB l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -860 770 0 0 {name=l176 lab=gate_on}
 C {lab_pin.sym} -900 800 0 0 {name=l177 lab=gate_off}
 C {lab_pin.sym} -860 830 0 0 {name=l178 lab=vss}
 C {lab_pin.sym} -860 800 0 0 {name=l179 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -700 600 0 0 {name=MG2PA l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -700 600 0 0 {name=MG2PA l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -680 570 0 0 {name=l180 lab=vdd}
 C {lab_pin.sym} -680 630 0 0 {name=l181 lab=stack_off}
 C {lab_pin.sym} -720 600 0 0 {name=l182 lab=on_b}
 C {lab_pin.sym} -680 600 0 0 {name=l183 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -700 700 0 0 {name=MG2PB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -700 700 0 0 {name=MG2PB l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -680 670 0 0 {name=l184 lab=stack_off}
 C {lab_pin.sym} -680 730 0 0 {name=l185 lab=gate_off}
 C {lab_pin.sym} -720 700 0 0 {name=l186 lab=gate_on}
 C {lab_pin.sym} -680 700 0 0 {name=l187 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -700 800 0 0 {name=MG2NA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 800 0 0 {name=MG2NA l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -680 770 0 0 {name=l188 lab=gate_off}
 C {lab_pin.sym} -720 800 0 0 {name=l189 lab=on_b}
 C {lab_pin.sym} -680 830 0 0 {name=l190 lab=vss}
 C {lab_pin.sym} -680 800 0 0 {name=l191 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -580 800 0 0 {name=MG2NB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -580 800 0 0 {name=MG2NB l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -560 770 0 0 {name=l192 lab=gate_off}
 C {lab_pin.sym} -600 800 0 0 {name=l193 lab=gate_on}
 C {lab_pin.sym} -560 830 0 0 {name=l194 lab=vss}
