@@ -115,7 +115,7 @@ test-rtl: build/rtl/bustac_ctrl_tb.vvp
 	vvp -n $<
 
 signoff: all
-	@for config in $(CONFIGS); do echo "== $$config"; signoff run $$config || exit 1; done
+	@status=0; for config in $(CONFIGS); do echo "== $$config"; signoff run $$config || status=1; done; exit $$status
 
 test: test-python test-rtl signoff
 

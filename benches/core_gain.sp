@@ -21,7 +21,7 @@ xbsmp smp smp_s vdd_dig 0 sg13g2_buf_2
 xbramp ramp_on ramp_s vdd_dig 0 sg13g2_buf_2
 xbrd rd rd_s vdd_dig 0 sg13g2_buf_2
 
-xbias vdd 0 iref 0 vbp vbp_hi vbpc vbnc vbpl vbplc vref bias_fixture
+xbias vdd 0 iref 0 vbp vbp_hi vbpc vbnc vbpl vbplc vref vbnp bias_fixture
 xdut vdd 0 vbp vbp_hi vbpc vbnc vbpl vbplc vref ramp_on rst smp rd vout v0 core
 
 * the comparator's preamplifier input, 35 to 55 fF

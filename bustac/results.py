@@ -10,7 +10,8 @@ from pathlib import Path
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 BEGIN = "<!-- results: written by make results, do not edit -->"
 END = "<!-- end of results -->"
-SOURCES = {"schematic": "schematic", "layout": "extracted", "configured": "extracted"}
+SOURCES = {"schematic": "schematic", "layout": "extracted", "configured": "configured"}
+DRAWN = re.compile(r"^x\S*\s.*\s(bustac|core)\s*$", re.I | re.M)
 
 
 class ResultsError(Exception):
@@ -30,6 +31,33 @@ def read_rows(configs):
         for row in data.get("spec", []):
             rows.setdefault(row["name"], row)
     return rows
+
+
+def deck_text(path, seen=None):
+    """A deck with the project's files that it includes."""
+    seen = set() if seen is None else seen
+    if path in seen or not Path(path).is_file():
+        return ""
+    seen.add(path)
+    text = Path(path).read_text(errors="replace")
+    for name in re.findall(r"^\.include\s+(\S+)", text, re.M | re.I):
+        text += deck_text(name.strip("'\""), seen)
+    return text
+
+
+def bench_sources(configs):
+    """For each testbench, whether it simulates the drawn core, its schematic leaves, or RTL."""
+    sources = {}
+    for config in configs:
+        for bench in tomllib.loads(Path(config).read_text()).get("bench", []):
+            if "deck" in bench:
+                drawn = DRAWN.search(deck_text(bench["deck"]))
+                sources[bench["name"]] = "extracted core" if drawn else "schematic"
+            elif "no_corners" in bench:
+                sources[bench["name"]] = "RTL"
+            else:
+                sources[bench["name"]] = "schematic"
+    return sources
 
 
 def read_values(text):
@@ -95,7 +123,7 @@ def pending_rows(text):
     return found
 
 
-def table(rows, values, pending, label):
+def table(rows, values, pending, label, bench_source=None):
     lines = [f"Written from the values.csv of {label}.", "",
              "| row | limit | " + " | ".join(CORNERS) + " | source | state |",
              "|---" * (len(CORNERS) + 4) + "|"]
@@ -103,7 +131,14 @@ def table(rows, values, pending, label):
         found = values.get(name, {})
         corners = row.get("corners", CORNERS)
         cells = [cell_text(found.get(corner)) if corner in corners else "not judged" for corner in CORNERS]
-        sources = sorted({source for entries in found.values() for _, source, _ in entries}) or ["none"]
+        netlists = {source for entries in found.values() for _, source, _ in entries}
+        bench = str(row.get("figure", "")).split(".")[0]
+        if not netlists:
+            sources = ["none"]
+        elif "extracted" in netlists:
+            sources = ["extracted"]
+        else:
+            sources = [(bench_source or {}).get(bench, "schematic")]
         state = verdict(row, [figure for corner in corners for figure, _, _ in found.get(corner, [])])
         if name in pending:
             state += ", listed as pending"
@@ -136,7 +171,8 @@ def main(arguments=None):
         label = options.label.read_text().strip()
         if not label:
             raise ResultsError(f"{options.label} names no run")
-        section = table(read_rows(options.config), values, pending_rows(options.pending.read_text()), label)
+        section = table(read_rows(options.config), values, pending_rows(options.pending.read_text()), label,
+                        bench_sources(options.config))
         text = options.readme.read_text()
         written = replace_section(text, section)
     except (OSError, ResultsError, tomllib.TOMLDecodeError) as error:

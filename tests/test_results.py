@@ -60,3 +60,9 @@ def test_section_needs_its_markers():
 
 def test_pending_keys():
     assert results.pending_rows("bustac:spec:noise the reason\ncore_layout other\n") == {"noise"}
+
+
+def test_readme_table_follows_its_run():
+    arguments = ["--values", "doc/results/bustac.values.csv", "doc/results/core.values.csv",
+                 "--config", "signoff/bustac.toml", "signoff/core.toml", "--label", "doc/results/run.txt", "--check"]
+    assert results.main(arguments) == 0
