@@ -110,7 +110,7 @@ unconnected.
 ## Simulation time
 
 Every figure here is from the clean-clone `.ci/run` that the results table names, on 8 cores,
-with the extracted core. The whole run took about 40 minutes, 34.9 of them in the spec check of
+with the extracted core. The whole run took 41 minutes, 34.9 of them in the spec check of
 signoff/bustac.toml, and its simulations took about 207 minutes of one core, and the whole run 224 minutes of CPU time (user plus system). Both
 are over the 30 minutes and 150 minutes aimed at, and stand in signoff/pending (ci_time). On a
 2-core machine the run would take about two hours, at the limit for a landing. The times are
