@@ -81,7 +81,8 @@ conversion: all
 MISMATCH_RUNS := build/signoff/bustac.sim.conversion_b/spec/conversion_b
 conversion_b_mismatch: all
 	-signoff sim signoff/bustac.toml conversion_b --corner tt --samples 10
-	python3 -m bustac.mismatch $(MISMATCH_RUNS) doc/conversion_b_mismatch.rst
+	python3 -m bustac.mismatch $(MISMATCH_RUNS) doc/conversion_b_mismatch.rst \
+	  --run "make conversion_b_mismatch at commit $$(git describe --always --dirty) on $$(date -u +%Y-%m-%d)"
 
 # one testbench at typical, without mismatch
 $(BENCHES:%=bench-%): bench-%: all

@@ -17,6 +17,10 @@ vhit hit_source 0 pwl(0 0
 
 .control
 set num_threads=1
+* ngspice lowers trtol to 1 when XSPICE devices are present; its default of 7 takes 41% fewer
+* iterations, and the ramp_on that the logic forms from the bridge's events ends up to 12 ps short
+* of the stimulus, against 7 ps long with 1 (Simulation time, Options)
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(hit) v(ramp_on) v(rd) v(clk_cmp) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(xdut.v0) v(xdut.vref)

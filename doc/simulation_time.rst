@@ -2,57 +2,75 @@ Simulation time
 ===============
 
 A whole-circuit testbench spends about 90% of its time in the matrix load, where ngspice
-evaluates the PSP models of every transistor at every Newton iteration. The conversion testbench
-at tt took 269,000 iterations over 60,000 accepted and 17,000 rejected time points, one accepted
-point per 57 ps of simulated time, and the factor and solve steps together took 5% of the run.
-The cost of a testbench therefore follows its simulated time and the number of time points, and
-the linear solver hardly matters.
+evaluates the PSP models of every transistor at every Newton iteration. The cost of a testbench
+therefore follows the number of Newton iterations, that is its time points, and the linear solver
+hardly matters. The figures below are from runs of the extracted core at tt, ngspice 45 on one
+thread, made by hand from the decks that `signoff sim` wrote, with `rusage all` after the
+transient or a count of the written time points.
 
-Budgets
+Profile
 -------
 
-Each testbench is given a budget in minutes of one core per simulated microsecond, from the runs
-below (schematic, tt, ngspice 45 on one thread while other simulations shared the machine). A run
-that needs much more than its budget has changed its time step, and its figures should be checked
-against the last run before its time is accepted.
+bin_a, one ramp of 18.5 ns and its whole restore (1.45 us simulated), gear, steps of at most
+0.3 ns: 11,467 accepted and 977 rejected time points, 45,232 Newton iterations, 85 s, of which
+76 s in the matrix load, 5.2 s in the factor and 1.3 s in the solve; 931 equations. In the
+restore a 6.25 ns clock cycle takes 54 time points: about 40 of them fall in the 600 ps after the
+two clock edges (the breakpoints of the clock source, the kit buffer and the comparator's
+regeneration), and about 14 at the step limit of 0.3 ns between the edges.
 
-============== ============== ================ ============== ==============
-testbench      simulated (us) wall time (min)  min per us     budget (min/us)
-============== ============== ================ ============== ==============
-conversion     3.45           15.0             4.3            5
-conversion_b   2.39           8.5              3.6            5
-vref_memory    3.45           12.4 (ss_cold)   3.6            5
-bin_a          2.07           3.0              1.5            2
-bin_b          2.10           2.2 (1 ns step)  1.1            2
-============== ============== ================ ============== ==============
+conversion, three hits (3.45 us simulated), gear, steps of at most 0.3 ns: with the truncation
+tolerance of 1 that ngspice sets whenever XSPICE devices are present, 62,609 accepted and 15,977
+rejected time points and 275,629 iterations; with its default of 7 restored (`set xtrtol=7`),
+36,645, 5,505 and 161,997, 41% fewer iterations.
 
-bin_a and bin_b run two ramps each, and each ramp ends 40 ns after the comparator's decision.
-Before that change bin_a simulated 2.71 us in 3.1 min with the same bin width to the last digit
-(97.5729 ps at tt, with steps of up to 1 ns). Steps of up to 0.3 ns then made bin_a converge in
-the ff_hot mismatch sample that had stopped with 'timestep too small', and moved its bin width at
-tt to 98.057 ps. At ff_hot that sample gave 99.377 ps with 0.3 ns steps and 99.364 ps with
-reltol 1e-4, so the 0.3 ns figure is taken as the accurate one. conversion_b simulated 8.77 us before range_q followed range_b in reset, 6.4 us
-of it in the blanking that followed the first re-arm into range B.
+Eight copies of the bin_a run at once on the 8 cores took 95 to 106 s each against 87 s alone, so
+running in parallel costs about 15% of CPU time.
 
 Options
 -------
 
-Each option was checked against the codes and bin widths of the same testbench at tt.
+Each option was checked against the figures of the same testbench at tt, on the extracted core.
 
-============================ ========================= ==============================================
-option                       time                      effect on the figures
-============================ ========================= ==============================================
-KLU (.option klu)            830 s against 849 s       none; the solver takes 5% of the run
-trtol 7 (set xtrtol=7)       445 s against 849 s       hits 1 and 2 read one code high (19, 81 for 18, 80)
-reltol 1e-4                  twice to three times      passes the ff_hot stops
-steps of at most 0.3 ns      823 s against 833 s       none in conversion; bin_a 0.5% wider, and 1.6 times the time
-============================ ========================= ==============================================
+bin_a, both ramps (time points written, and the bin width):
 
-ngspice lowers trtol to 1 whenever XSPICE devices are present, which is what makes the
-whole-circuit testbenches take about twice as many time points as the testbenches without the
-logic. Restoring the default of 7 halves the time but moves the first two hits of the conversion
-testbench by one code, so trtol stays at 1. KLU is not used.
+================================== ============= ================ ======================================
+option                             time points   bin width (ps)   effect
+================================== ============= ================ ======================================
+gear, steps of at most 0.3 ns      15,930        97.695           the setting before
+gear, steps of at most 1 ns        13,009        97.710           +0.015%
+trap, steps of at most 0.3 ns      13,992        97.715           +0.02%
+trap, steps of at most 1 ns        10,843        97.694           none; taken
+clock source edges of 400 ps       13,326        none             'timestep too small' at iref
+clock from a sine source           8,014         none             the first rundown stopped early
+================================== ============= ================ ======================================
 
-The conversion testbench stopped at ff_hot with 'timestep too small' 334 ns into the first
-rundown, and one bin_a mismatch sample at ff_hot stopped the same way at 344 ns. Both pass with
-steps of at most 0.3 ns, which the whole-circuit and bin-width testbenches now use.
+With trap and steps of up to 1 ns, all 10 mismatch samples converged at ff_hot (97.31 to
+99.40 ps, against 97.33 to 99.41 ps before) and at ss_cold (95.65 to 98.12 ps, against 95.6 to
+98.08 ps), where gear with 1 ns steps had stopped one ff_hot sample with 'timestep too small'.
+bin_b, the same testbench in range B, takes the same setting.
+
+conversion (accepted time points, iterations, codes of the three hits, ideal 18, 80, 142):
+
+================================== ============ ============ ==================
+option                             points       iterations   codes
+================================== ============ ============ ==================
+trtol 1 (XSPICE default), gear     62,609       275,629      18, 80, 141
+xtrtol 7, gear                     36,645       161,997      19, 80, 141
+xtrtol 7, trap                     31,538       153,608      19, 81, 142
+xtrtol 7, trap, 1 ns steps         29,445       150,062      18, 81, 142
+KLU (.option klu), trtol 1         830 s against 849 s       none
+================================== ============ ============ ==================
+
+The three hits of the conversion testbench lie 0.05, 0.05 and 0.04 LSB above a code edge, so a
+ramp that changes by 5 ps moves a code. The logic forms ramp_on from the hit and the clock as
+the XSPICE bridge sees them, and the bridge reports a crossing at the first time point after it:
+with trtol 1 the ramp_on pulses came out 4.5, 4.0 and 7.0 ps longer than the stimulus, and with
+xtrtol 7 5.4, 5.6 and 12 ps shorter, so the codes of hits at a code edge move between the two
+settings while the circuit does not. The error stays under 0.13 LSB either way, and it leaves the
+ramp once ramp_on is formed on transistors from the hit and clock pins (the ramp_gate of the
+plan, not built yet). The whole-circuit testbenches (conversion, conversion_b, vref_memory) take
+xtrtol 7 with gear; trap saved only a further 5% of iterations there.
+
+Earlier findings: steps of at most 0.3 ns made the conversion testbench pass the ff_hot rundown
+that had stopped with 'timestep too small' 334 ns in, and KLU saves nothing, since the solver
+takes 5% of a run. KLU is not used.
