@@ -5,7 +5,9 @@ whole-circuit conversion, range A, three hits
 .include benches/whole_circuit.inc
 .param tend={tclock+edge3*tck+(64/(range+1)*ramp3/tck+40)*tck}
 .csparam tend={tend} supply={vdd}
-.option method=gear reltol=1e-3
+* the codes are absolute: with reltol 1e-3 a restore ended 5 ns (0.8 LSB) later than with 1e-4, with
+* steps of 0.1 to 1 ns alike, while bin widths agree to 0.02% (Simulation time, Tolerance)
+.option method=gear reltol=1e-4
 
 vhit hit_source 0 pwl(0 0
 + {tclock+edge1*tck-ramp1} 0 {tclock+edge1*tck-ramp1+tedge} {vdd_dig} {tclock+edge1*tck-ramp1+2n} {vdd_dig} {tclock+edge1*tck-ramp1+2n+tedge} 0

@@ -2,9 +2,11 @@
 .include spice/bustac.spice
 
 * Stack nodes between two off devices in the leaves' gates are defined only by subthreshold leakage,
-* which at ss_cold is too small for Newton; a 1 TOhm shunt on every node defines them, and leaks
-* 0.5 pA from v0 against the 250 nA restore current
-.option rshunt=1e12
+* which at ss_cold is too small for Newton; a 100 GOhm shunt on every node defines them, and leaks
+* about 5 pA from v0 against the 250 nA restore current (20 ppm of the restore). With 1 TOhm the
+* operating point at tt converged only through ngspice's transient fallback, and without a shunt
+* at ss_cold; with 100 GOhm gmin stepping converges at every corner.
+.option rshunt=1e11
 
 .param tck=6.25n tclock=2n tedge=60p
 .csparam logic_level={vdd_dig}

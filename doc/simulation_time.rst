@@ -47,7 +47,11 @@ clock from a sine source           8,014         none             the first rund
 With trap and steps of up to 1 ns, all 10 mismatch samples converged at ff_hot (97.31 to
 99.40 ps, against 97.33 to 99.41 ps before) and at ss_cold (95.65 to 98.12 ps, against 95.6 to
 98.08 ps), where gear with 1 ns steps had stopped one ff_hot sample with 'timestep too small'.
-bin_b, the same testbench in range B, takes the same setting.
+bin_b, the same testbench in range B, takes the same setting. In the first whole `signoff run`
+with it, one of the 30 samples (tt, sample 2) stopped with 'timestep too small' at node rst 3 ns
+before the first ramp's decision, where gear with 0.3 ns steps and trap with 0.3 ns steps both
+converge. When a ramp stops before its decision and its stop time, the testbench now runs both
+ramps again with gear and 0.3 ns steps and prints fallback = 1; that sample gave 97.56 ps so.
 
 conversion (accepted time points, iterations, codes of the three hits, ideal 18, 80, 142):
 
@@ -70,6 +74,35 @@ settings while the circuit does not. The error stays under 0.13 LSB either way, 
 ramp once ramp_on is formed on transistors from the hit and clock pins (the ramp_gate of the
 plan, not built yet). The whole-circuit testbenches (conversion, conversion_b, vref_memory) take
 xtrtol 7 with gear; trap saved only a further 5% of iterations there.
+
+Tolerance
+---------
+
+The bin-width testbenches take the difference of two restores, but the whole-circuit conversion
+reads absolute codes, so an offset common to every restore matters there. The first ramp of bin_a
+(6.5 ns, nominal tt, extracted core) restored in:
+
+================================== ==================
+setting                            restore (ns)
+================================== ==================
+gear, reltol 1e-3, 0.3 ns steps    416.63
+gear, reltol 1e-3, 1 ns steps      415.55
+gear, reltol 1e-3, 0.1 ns steps    416.62
+trap, reltol 1e-3, 0.3 ns steps    419.37
+trap, reltol 1e-3, 1 ns steps      418.91
+gear, reltol 1e-4, 0.1 ns steps    411.58
+gear, reltol 1e-4, 0.3 ns steps    411.31
+gear, reltol 1e-4, 1 ns steps      411.07
+trap, reltol 1e-4, 0.1 ns steps    411.51
+================================== ==================
+
+With reltol 1e-4 the restore agrees within 0.5 ns (0.08 LSB) over methods and steps; with 1e-3 it
+ends 4 to 8 ns late (0.7 to 1.2 LSB), by an amount that depends on the method and hardly on the
+step, while the bin width of the two ramps agrees to 0.02%. The conversion testbench therefore
+runs with reltol 1e-4, and the bin-width, linearity and vref-memory testbenches, whose figures are
+differences of restores, keep 1e-3. In the mismatch sample where trap stopped, mixing the two
+methods between the two ramps of one bin width gave 97.02 ps against 97.56 ps with gear for both,
+so a fallback reruns both ramps.
 
 Earlier findings: steps of at most 0.3 ns made the conversion testbench pass the ff_hot rundown
 that had stopped with 'timestep too small' 334 ns in, and KLU saves nothing, since the solver
