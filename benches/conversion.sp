@@ -5,9 +5,7 @@ whole-circuit conversion, range A, three hits
 .include benches/whole_circuit.inc
 .param tend={tclock+edge3*tck+(64/(range+1)*ramp3/tck+40)*tck}
 .csparam tend={tend} supply={vdd}
-* the codes are absolute: with reltol 1e-3 a restore ended 5 ns (0.8 LSB) later than with 1e-4, with
-* steps of 0.1 to 1 ns alike, while bin widths agree to 0.02% (Simulation time, Tolerance)
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 
 vhit hit_source 0 pwl(0 0
 + {tclock+edge1*tck-ramp1} 0 {tclock+edge1*tck-ramp1+tedge} {vdd_dig} {tclock+edge1*tck-ramp1+2n} {vdd_dig} {tclock+edge1*tck-ramp1+2n+tedge} 0
@@ -17,10 +15,9 @@ vhit hit_source 0 pwl(0 0
 
 .control
 set num_threads=1
-* ngspice lowers trtol to 1 when XSPICE devices are present; its default of 7 takes 41% fewer
-* iterations, and the ramp_on that the logic forms from the bridge's events ends up to 12 ps short
-* of the stimulus, against 7 ps long with 1 (Simulation time, Options)
-set xtrtol=7
+* The codes are absolute, and a truncation tolerance above 2 leaves every ramp about 1 mV (0.8 LSB)
+* high at the default tolerance of 7 (Simulation time, Tolerance). ngspice sets 1 with XSPICE devices.
+set xtrtol=2
 save v(clk) v(hit) v(ramp_on) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) i(vdd)
 * at ff_hot a step of up to 1 ns stopped the first rundown with 'timestep too small'; 0.3 ns costs nothing at tt
 tran 0.1n $&tend 0 0.3n

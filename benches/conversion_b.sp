@@ -15,8 +15,8 @@ vhit hit_source 0 pwl(0 0
 .control
 set num_threads=1
 * ngspice lowers trtol to 1 when XSPICE devices are present; its default of 7 takes 41% fewer
-* iterations, and the ramp_on that the logic forms from the bridge's events ends up to 12 ps short
-* of the stimulus, against 7 ps long with 1 (Simulation time, Options)
+* iterations and leaves the codes about 0.8 LSB high, which moves the conversion time by 5 ns
+* (Simulation time, Tolerance)
 set xtrtol=7
 save v(clk) v(hit) v(ramp_on) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) i(vdd)
 * at ff_hot a step of up to 1 ns stopped the first rundown with 'timestep too small'; 0.3 ns costs nothing at tt

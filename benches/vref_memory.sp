@@ -18,8 +18,7 @@ vhit hit_source 0 pwl(0 0
 .control
 set num_threads=1
 * ngspice lowers trtol to 1 when XSPICE devices are present; its default of 7 takes 41% fewer
-* iterations, and the ramp_on that the logic forms from the bridge's events ends up to 12 ps short
-* of the stimulus, against 7 ps long with 1 (Simulation time, Options)
+* iterations, and the offset that it leaves on every ramp cancels in the shift (Simulation time, Tolerance)
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames

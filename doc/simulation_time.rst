@@ -70,39 +70,50 @@ ramp that changes by 5 ps moves a code. The logic forms ramp_on from the hit and
 the XSPICE bridge sees them, and the bridge reports a crossing at the first time point after it:
 with trtol 1 the ramp_on pulses came out 4.5, 4.0 and 7.0 ps longer than the stimulus, and with
 xtrtol 7 5.4, 5.6 and 12 ps shorter, so the codes of hits at a code edge move between the two
-settings while the circuit does not. The error stays under 0.13 LSB either way, and it leaves the
-ramp once ramp_on is formed on transistors from the hit and clock pins (the ramp_gate of the
-plan, not built yet). The whole-circuit testbenches (conversion, conversion_b, vref_memory) take
-xtrtol 7 with gear; trap saved only a further 5% of iterations there.
+settings. This error of the bridge stays under 0.13 LSB either way, and it leaves the ramp once
+ramp_on is formed on transistors from the hit and clock pins (the ramp_gate of the plan, not built
+yet). A larger error of xtrtol 7, about 0.8 LSB on every ramp, is in the next section, and it
+decides the setting of the conversion testbench. trap saved only a further 5% of iterations in the
+whole-circuit testbenches.
 
 Tolerance
 ---------
 
 The bin-width testbenches take the difference of two restores, but the whole-circuit conversion
 reads absolute codes, so an offset common to every restore matters there. The first ramp of bin_a
-(6.5 ns, nominal tt, extracted core) restored in:
+(6.5 ns, nominal tt, extracted core, gear unless named) restored in:
 
-================================== ==================
-setting                            restore (ns)
-================================== ==================
-gear, reltol 1e-3, 0.3 ns steps    416.63
-gear, reltol 1e-3, 1 ns steps      415.55
-gear, reltol 1e-3, 0.1 ns steps    416.62
-trap, reltol 1e-3, 0.3 ns steps    419.37
-trap, reltol 1e-3, 1 ns steps      418.91
-gear, reltol 1e-4, 0.1 ns steps    411.58
-gear, reltol 1e-4, 0.3 ns steps    411.31
-gear, reltol 1e-4, 1 ns steps      411.07
-trap, reltol 1e-4, 0.1 ns steps    411.51
-================================== ==================
+========================================== ==================
+setting                                    restore (ns)
+========================================== ==================
+reltol 1e-4, 0.1 ns steps                  411.58
+reltol 1e-4, 0.3 ns steps                  411.31
+reltol 1e-4, 1 ns steps                    411.07
+reltol 1e-4, 0.1 ns steps, trap            411.51
+reltol 1e-3, trtol 1, 0.3 ns steps         411.76
+reltol 1e-3, trtol 2, 0.3 ns steps         411.65
+reltol 1e-3, trtol 3, 0.3 ns steps         412.18
+reltol 1e-3, trtol 4, 0.3 ns steps         414.39
+reltol 1e-3, trtol 7, 0.3 ns steps         416.63
+reltol 1e-3, trtol 7, 0.1 ns steps         416.62
+reltol 1e-3, trtol 7, 1 ns steps           415.55
+reltol 1e-3, trtol 7, 0.3 ns steps, trap   419.37
+reltol 1e-3, trtol 7, 1 ns steps, trap     418.91
+reltol 1e-3, vntol 1e-7                    416.60
+reltol 1e-3, abstol 1e-14                  416.60
+========================================== ==================
 
-With reltol 1e-4 the restore agrees within 0.5 ns (0.08 LSB) over methods and steps; with 1e-3 it
-ends 4 to 8 ns late (0.7 to 1.2 LSB), by an amount that depends on the method and hardly on the
-step, while the bin width of the two ramps agrees to 0.02%. The conversion testbench therefore
-runs with reltol 1e-4, and the bin-width, linearity and vref-memory testbenches, whose figures are
-differences of restores, keep 1e-3. In the mismatch sample where trap stopped, mixing the two
-methods between the two ramps of one bin width gave 97.02 ps against 97.56 ps with gear for both,
-so a fallback reruns both ramps.
+The truncation tolerance sets it. With trtol 7, ngspice's default without XSPICE devices, the ramp
+ends about 1 mV high on v0 (1.3% of the 6.5 ns ramp), an error made at the ramp's fast edges and
+the same for every ramp, so the restore ends 4 to 8 ns (0.7 to 1.2 LSB) late while the bin width
+of two ramps agrees to 0.02% between settings (97.711 ps with gear and trtol 1, 97.694 ps with
+trap, 1 ns steps and trtol 7). With trtol 2 or less, or reltol 1e-4, the restore
+agrees within 0.5 ns (0.08 LSB). The conversion testbench, whose codes are absolute, therefore runs
+with xtrtol 2. The testbenches whose figures are differences of restores (bin_a, bin_b,
+ramp_linearity, vref_memory) keep trtol 7, and conversion_b, whose row is the conversion time,
+keeps xtrtol 7. In the mismatch sample where trap stopped, mixing the two methods between the two
+ramps of one bin width gave 97.02 ps against 97.56 ps with gear for both, so a fallback reruns both
+ramps.
 
 Earlier findings: steps of at most 0.3 ns made the conversion testbench pass the ff_hot rundown
 that had stopped with 'timestep too small' 334 ns in, and KLU saves nothing, since the solver
