@@ -256,12 +256,13 @@ corner by the CI run that the README's results table names.
        transient fallback, because the logic's outputs are low before Icarus has run.
      - serious
      - A power-on pulse of the testbench gives rst_tac, smp and range_q their reset levels in the
-       logic's digital domain until Icarus has run. Newton then converges at ss_cold and ff_hot.
-       The 1 TOhm node shunt stays, because nodes between two off devices in stacked gates are
-       defined only by subthreshold leakage at -40 C. It leaks 0.5 pA against the 250 nA restore
-       current.
-     - conversion, conversion_b and vref_memory; the conversion testbench at tt still takes the
-       fallback (open, listed).
+       logic's digital domain until Icarus has run. A node shunt stays, because nodes between two
+       off devices in stacked gates are defined only by subthreshold leakage at -40 C, but at
+       100 GOhm instead of 1 TOhm, which had kept gmin stepping from converging at tt. gmin
+       stepping now converges at every corner, and the shunt leaks about 5 pA from v0 against the
+       250 nA restore current.
+     - conversion, conversion_b and vref_memory at their corners, with no transient fallback in
+       signoff's notes.
    * - The gain-boost amplifier of the integrator's cascode is a feedback loop of its own, and
        no run showed it stable.
      - serious
@@ -293,7 +294,10 @@ corner by the CI run that the README's results table names.
      - vref_memory at ss_cold (row vref_memory, at most 0.25 LSB).
    * - A whole-circuit testbench took 9.5 to 18 minutes and CI 42 minutes on 8 cores.
      - serious
-     - range_q follows range_b in reset (R19). KLU, looser trtol and fewer saved vectors were
-       tried, and trtol 7 halved the time but moved two codes, so it is not used
-       (doc/simulation_time.rst).
+     - range_q follows range_b in reset (R19). bin_a and bin_b run with steps of up to 1 ns, a
+       fifth fewer time points than 0.3 ns. conversion_b and
+       vref_memory take ngspice's default truncation tolerance in place of the 1 that XSPICE
+       devices impose (41% fewer iterations). The conversion testbench takes 2, because larger
+       tolerances leave every ramp 0.8 LSB high. KLU and fewer saved vectors saved nothing
+       (Simulation time).
      - The CI times in the README.

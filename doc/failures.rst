@@ -303,3 +303,26 @@ Convergence at ff_hot
    testbench stopped the same way at ff_hot 334 ns into its first rundown. Both pass with steps of
    at most 0.3 ns, which costs nothing in the whole circuit and moves the bin width at tt from
    97.57 to 98.06 ps, towards the figure that reltol 1e-4 gives.
+
+Operating point held back by the shunt
+   Once the logic's reset levels were in place, the range A whole-circuit testbenches at tt still
+   reached their operating point only through the transient fallback. Without the shunt gmin
+   stepping converged at tt and ff_hot but failed at ss_cold, and with 1 TOhm it failed at tt, so
+   the shunt itself held gmin stepping back there. With 100 GOhm on every node gmin stepping
+   converges at all three corners in conversion and conversion_b, and the shunt leaks about 5 pA
+   from v0 against the 250 nA restore current.
+
+Codes high from the truncation tolerance
+   With ngspice's default truncation tolerance (trtol 7) every ramp ended about 1 mV high on v0,
+   0.8 LSB, an error made at the ramp's fast edges and the same for every ramp, so the bin widths
+   agreed between settings to 0.02% while the restores ended 5 ns late. trtol 2 or reltol 1e-4
+   brings the restore within 0.5 ns of the finest run. The conversion testbench, which reads
+   absolute codes, runs with xtrtol 2; the testbenches that read differences keep the default.
+
+Trapezoidal step stopped in one sample
+   With trap and steps of up to 1 ns, one of the 30 bin_a samples (tt, sample 2) stopped with
+   'timestep too small' at node rst 3 ns before its first decision, where gear with 1 ns steps and
+   trap with 0.3 ns steps both ran it. A rerun of the stopped sample with gear inside the testbench
+   gave its figure, but signoff fails a run whose log holds a stopped transient, and the two
+   methods leave the restores 3 to 4 ns apart, so mixing them within one bin width is wrong
+   (97.02 ps against 97.56 ps). bin_a and bin_b run with gear and steps of up to 1 ns.
