@@ -40,7 +40,7 @@ vout started above vref
 Bias tree (bias)
 ----------------
 
-From bias_op and tac_ramp.
+From bias_op, tac_ramp and headroom.
 
 Master current high
    Narrow NMOS mirror units at a different drain voltage gave 6% more master current. MN1 was
@@ -60,6 +60,14 @@ vref noise
    on it. The generator now runs at 4 uA through half the resistance, and an rppd of about
    100 kOhm with seven MIM units (2.2 pF, about 0.56 us with the generator) filters it ahead of
    the follower. vref now carries 205 uV rms, dominated by the mirror devices MVR, MN6 and MVS.
+
+Fast cascodes at ss_cold
+   The fast cascodes kept 10 mV of saturation at ss_cold (headroom), while their sources kept
+   159 mV. vbpc sat one cascode Vsg below 1 uA through 660 um of rppd, so the sources' Vsd stayed
+   near 0.34 V at every corner and followed the resistor instead of their own Vdsat. The resistor
+   is replaced by a unit-source replica (MSR, 1.4u/9u) in triode with its gate on vbpc, under the
+   four replica cascodes MCR at the same 1 uA. The sources and the slow source now keep 80, 68 and
+   90 mV (tt, ss_cold, ff_hot) and the cascodes at least 101 mV.
 
 Ramp source and sampler
 -----------------------

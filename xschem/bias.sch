@@ -163,12 +163,15 @@ C {lab_pin.sym} 620 300 0 0 {name=l110 lab=range_b}
 C {lab_pin.sym} 660 300 0 1 {name=l111 lab=vdd}
 T {long channel keeps its leakage into vbp low} 700 240 0 0 0.2 0.2 {}
 T {cascode bias} -40 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=RC w=0.5u l=660u b=0 m=1 model=rppd spiceprefix=X body=vss}
-C {lab_pin.sym} 0 470 0 0 {name=l112 lab=vdd}
-C {lab_pin.sym} 0 530 0 0 {name=l113 lab=cdrop}
-T {sets the unit source vds near 0.35 V} 60 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MSR w=1.4u l=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 470 0 1 {name=l112 lab=vdd}
+C {lab_pin.sym} 20 530 0 1 {name=l113 lab=replica}
+C {lab_pin.sym} -20 500 0 0 {name=l188 lab=vbpc}
+C {lab_pin.sym} 20 500 0 1 {name=l189 lab=vdd}
+T {unit source replica in triode, so the unit vsd follows vdsat} 60 420 0 0 0.2 0.2 {}
+T {1.4u wide for 68 to 90 mV of source margin at four unit currents} 60 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 500 0 0 {name=MCR w=1u l=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 470 0 1 {name=l114 lab=cdrop}
+C {lab_pin.sym} 340 470 0 1 {name=l114 lab=replica}
 C {lab_pin.sym} 340 530 0 1 {name=l115 lab=vbpc}
 C {lab_pin.sym} 300 500 0 0 {name=l116 lab=vbpc}
 C {lab_pin.sym} 340 500 0 1 {name=l117 lab=vdd}
