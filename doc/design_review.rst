@@ -297,3 +297,26 @@ corner by the CI run that the README's results table names.
        tried, and trtol 7 halved the time but moved two codes, so it is not used
        (doc/simulation_time.rst).
      - The CI times in the README.
+
+Review of the model plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R20
+     - serious
+     - 65,536 independent uniform arrivals over 192 codes leave an ideal converter with 0.17 LSB
+       of DNL and 0.72 LSB of INL from counting statistics alone (one seed), so inl_a would pass or
+       fail on the seed rather than on the circuit.
+     - Stratified arrivals, one uniform draw inside each of 65,536 equal slots of the window, with
+       a fixed seed.
+     - tests/test_linearity.py: test_stratified_arrivals_leave_a_low_floor (an ideal quantiser
+       reads -0.0039 LSB of DNL and -0.0024 LSB of INL, under 0.05 LSB) and
+       test_independent_arrivals_leave_a_counting_floor (0.169 and -0.716 LSB from the same seed).
