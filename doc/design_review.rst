@@ -283,8 +283,10 @@ corner by the CI run that the README's results table names.
      - minor
      - headroom prints the least margin of the sources and cascodes (headroom_mv) and the
        steering devices apart (steering_margin_mv), on the core's schematic leaves, because the
-       extracted core has no device to probe. At tt the sources keep 126 mV and the steering
-       devices -134 mV.
+       extracted core has no device to probe. The cascodes then showed 10 mV at ss_cold, because
+       vbpc followed a resistor drop and not the sources' Vdsat. vbpc now comes from a unit-source
+       replica in triode under four replica cascodes: the sources keep 80, 68 and 90 mV and the
+       cascodes at least 101 mV at tt, ss_cold and ff_hot.
      - headroom (row source_headroom, at least 50 mV at every corner).
    * - A CF reset draws CF times the last ramp's amplitude from vref, so a conversion could
        depend on the one before it.
