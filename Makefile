@@ -11,7 +11,7 @@ BENCHES := conversion conversion_b vref_memory bin_a bin_b ramp_linearity noise 
 BLOCK_BENCHES := bias_op tac_ramp ramp_source_op sampler_hold comparator ctrl_cosim
 
 .PHONY: all netlists core layout picture rtl conversion conversion_b_mismatch test test-python test-rtl signoff \
-	results readme $(BENCHES:%=bench-%) $(BLOCK_BENCHES:%=bench-%) crossed comparator-offset
+	results readme $(BENCHES:%=bench-%) $(BLOCK_BENCHES:%=bench-%) crossed comparator-offset flow
 all: netlists core layout rtl
 
 netlists: $(NETLISTS)
@@ -108,6 +108,10 @@ comparator-offset: netlists
 	@mkdir -p build/offset
 	signoff sim -j 2 benches/blocks.toml comparator_offset --corner tt --samples 30 > build/offset/run.log 2>&1
 	python3 benches/offset_report.py build/offset/run.log doc/comparator_offset.rst
+
+# the control logic through the stock OpenROAD flow, into build/flow
+flow:
+	tclsh flow/run.tcl
 
 test-python:
 	python3 -m pytest -q tests
