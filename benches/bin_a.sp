@@ -17,9 +17,8 @@ foreach ramp $ramps
   save v(ramp_on) v(rd) v(clk_cmp) v(cmp_read) v(xdut.v0) v(xdut.vref)
   let mid = logic_level / 2
   stop when time > $&trd when v(cmp_read) > $&mid
-  * steps of up to 1 ns take a fifth fewer time points than 0.3 ns for the same bin width to 0.02%;
-  * trap with 1 ns stopped one tt mismatch sample with 'timestep too small' (Simulation time, Options)
-  tran 0.1n $&tend 0 1n
+  * a step of up to 1 ns stopped one ff_hot mismatch sample with 'timestep too small' at iref
+  tran 0.1n $&tend 0 0.3n
 
   * the run goes on for 40 ns after the decision, so an early decision still leaves the crossing in the record;
   * ngspice reports the pause at the decision as too many iterations, and the record is that of a full run

@@ -296,12 +296,11 @@ corner by the CI run that the README's results table names.
      - vref_memory at ss_cold (row vref_memory, at most 0.25 LSB).
    * - A whole-circuit testbench took 9.5 to 18 minutes and CI 42 minutes on 8 cores.
      - serious
-     - range_q follows range_b in reset (R19). bin_a and bin_b run with steps of up to 1 ns, a
-       fifth fewer time points than 0.3 ns. conversion_b and
+     - range_q follows range_b in reset (R19). conversion_b and
        vref_memory take ngspice's default truncation tolerance in place of the 1 that XSPICE
        devices impose (41% fewer iterations). The conversion testbench takes 2, because larger
-       tolerances leave every ramp 0.8 LSB high. KLU and fewer saved vectors saved nothing
-       (Simulation time).
+       tolerances leave every ramp 0.8 LSB high. Cheaper steps for bin_a and bin_b stopped single
+       mismatch samples, and KLU and fewer saved vectors saved nothing (Simulation time).
      - The CI times in the README.
 
 Review of the model plan

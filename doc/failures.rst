@@ -327,10 +327,10 @@ Codes high from the truncation tolerance
    brings the restore within 0.5 ns of the finest run. The conversion testbench, which reads
    absolute codes, runs with xtrtol 2; the testbenches that read differences keep the default.
 
-Trapezoidal step stopped in one sample
+Cheaper steps stopped single samples
    With trap and steps of up to 1 ns, one of the 30 bin_a samples (tt, sample 2) stopped with
-   'timestep too small' at node rst 3 ns before its first decision, where gear with 1 ns steps and
-   trap with 0.3 ns steps both ran it. A rerun of the stopped sample with gear inside the testbench
-   gave its figure, but signoff fails a run whose log holds a stopped transient, and the two
-   methods leave the restores 3 to 4 ns apart, so mixing them within one bin width is wrong
-   (97.02 ps against 97.56 ps). bin_a and bin_b run with gear and steps of up to 1 ns.
+   'timestep too small' at node rst 3 ns before its first decision, and with gear and 1 ns steps
+   tt sample 3 stopped at node iref, 312 ns in. A rerun of a stopped sample with gear inside the
+   testbench gave its figure, but signoff fails a run whose log holds a stopped transient, and the
+   two methods leave the restores 3 to 4 ns apart, so mixing them within one bin width is wrong
+   (97.02 ps against 97.56 ps). bin_a and bin_b keep gear with steps of up to 0.3 ns.

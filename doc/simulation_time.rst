@@ -36,8 +36,8 @@ bin_a, both ramps (time points written, and the bin width):
 ================================== ============= ================ ======================================
 option                             time points   bin width (ps)   effect
 ================================== ============= ================ ======================================
-gear, steps of at most 0.3 ns      15,930        97.695           the setting before
-gear, steps of at most 1 ns        13,009        97.710           +0.015%; taken
+gear, steps of at most 0.3 ns      15,930        97.695           kept
+gear, steps of at most 1 ns        13,009        97.710           +0.015%; one sample of 30 stopped
 trap, steps of at most 0.3 ns      13,992        97.715           +0.02%
 trap, steps of at most 1 ns        10,843        97.694           one sample of 30 stopped
 clock source edges of 400 ps       13,326        none             'timestep too small' at iref
@@ -46,13 +46,13 @@ clock from a sine source           8,014         none             the first rund
 
 With trap and steps of up to 1 ns, all 10 mismatch samples converged at ff_hot and at ss_cold,
 but in a whole `signoff run` one of the 30 samples (tt, sample 2) stopped with 'timestep too
-small' at node rst 3 ns before the first ramp's decision, where gear with 1 ns steps and trap with
-0.3 ns steps both converge. A rerun inside the testbench cannot stand, because signoff fails a run
-whose log holds a stopped transient, and because the two methods leave the restores 3 to 4 ns apart
-(next section), so mixing them within one bin width is wrong (97.02 ps against 97.56 ps for that
-sample). bin_a and bin_b therefore run with gear and steps of up to 1 ns, which ran all 30 samples
-of bin_a GEARRESULT. Gear with 1 ns steps had stopped one ff_hot sample of an earlier circuit,
-before the node shunt.
+small' at node rst 3 ns before the first ramp's decision. With gear and steps of up to 1 ns, tt
+sample 3 stopped the same way at node iref 312 ns into the run. KLU and a stricter pivot did not
+let either run. A rerun inside the testbench with a safer setting cannot stand, because signoff
+fails a run whose log holds a stopped transient, and because gear and trap leave the restores 3 to
+4 ns apart (next section), so mixing them within one bin width is wrong (97.02 ps against 97.56 ps
+for that sample). bin_a and bin_b therefore keep gear with steps of up to 0.3 ns, which ran all 30
+samples of bin_a with the present bias tree (95.89 to 99.35 ps).
 
 conversion (accepted time points, iterations, codes of the three hits, ideal 18, 80, 142):
 

@@ -140,7 +140,8 @@ about a minute.
 ## Setting up
 
 The machine needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice with d_cosim and Icarus Verilog
-support, xschem, Magic, Icarus Verilog and `signoff`, and KLayout's Python module in
+support, xschem, Magic, Icarus Verilog, OpenROAD-flow-scripts under `FLOW_HOME` (default
+/opt/orfs/flow) with OpenROAD, Yosys and tclsh, and `signoff`, and KLayout's Python module in
 `$PYTHON_EXE` for the layout picture. `signoff` is the project's sign-off command and a
 tool that the project needs. Only its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN`
 means that every failing item is on the list of open items, signoff/pending.
@@ -162,8 +163,9 @@ signoff/), as CI runs them:
 | layout/ | the Magic Tcl script that draws the core, and the script of its picture |
 | spice/ | hand-written levels above the leaves: core (ramp source, integrator, sampler) and bustac |
 | rtl/ | the conversion-control logic, bustac_ctrl |
+| flow/ | the script, configuration and constraints that take bustac_ctrl through the stock OpenROAD flow |
 | benches/ | ngspice testbenches, one a [[bench]] of signoff/bustac.toml |
-| bustac/ | the Python measurement code that the testbenches call after ngspice |
+| bustac/ | the Python measurement code that the testbenches call after ngspice, and DNL and INL from code histograms (bustac.linearity) |
 | signoff/ | the sign-off configurations (bustac and the drawn core), the locked limits and the list of open items |
 | tests/ | unit tests, the logic testbench and planted faults |
 | doc/ | the design review, the design failures, the records of runs outside CI, the results behind the README's table |
