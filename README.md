@@ -58,10 +58,10 @@ Written from the values.csv of signoff/bustac.toml in the clean-clone `.ci/run` 
 | inl_b | at most 1 LSB, stretch | not run | not run | not run | none | not run |
 | logic_bench | at most 0 | not run | not judged | not judged | none | not run, listed as pending |
 | logic_reset | at most 0 | 0 | not judged | not judged | RTL | met |
-| logic_route | at most 0 | not run | not judged | not judged | none | not run, listed as pending |
-| logic_setup_slack | at least 0 ns | not run | not judged | not judged | none | not run, listed as pending |
-| logic_hold_slack | at least 0 ns | not run | not judged | not judged | none | not run, listed as pending |
-| source_headroom | at least 50 mV | 126.3 | 10.04 | 89.54 | schematic | missed, listed as pending |
+| logic_route | at most 0 | not run | not judged | not judged | none | not run |
+| logic_setup_slack | at least 0 ns | not run | not judged | not judged | none | not run |
+| logic_hold_slack | at least 0 ns | not run | not judged | not judged | none | not run |
+| source_headroom | at least 50 mV | 126.3 | 10.04 | 89.54 | schematic | missed |
 | boost_stability | at least 60 deg | 70.95 | 70.71 | 70.57 | schematic | met |
 | startup_time | at most 10 us | 4.264 | 3.673 | 4.293 | schematic | met |
 | conversion_error_corners | at most 2 LSB | 1.036 | 2.066 | 1.046 | extracted core | missed, listed as pending |
