@@ -129,11 +129,11 @@ RESULTS_RUN ?= build/signoff
 RESULTS_CONFIGS := signoff/bustac.toml signoff/core.toml
 
 results:
-	@test -n "$(RUN_LABEL)" || { echo "name the run: make results RUN_LABEL='...'"; exit 1; }
+	@test -n "$$RUN_LABEL" || { echo "name the run: make results RUN_LABEL='...'"; exit 1; }
 	@mkdir -p doc/results
 	for config in $(RESULTS_CONFIGS); do name=$$(basename $$config .toml); \
 	  cp $(RESULTS_RUN)/$$name/spec/values.csv doc/results/$$name.values.csv || exit 1; done
-	echo "$(RUN_LABEL)" > doc/results/run.txt
+	printf "%s\n" "$$RUN_LABEL" > doc/results/run.txt
 	$(MAKE) readme
 
 readme:

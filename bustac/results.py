@@ -46,13 +46,15 @@ def deck_text(path, seen=None):
 
 
 def bench_sources(configs):
-    """For each testbench, whether it simulates the drawn core, its schematic leaves, or RTL."""
+    """For each testbench, whether it simulates the drawn core, its schematic leaves, the routed logic or RTL."""
     sources = {}
     for config in configs:
         for bench in tomllib.loads(Path(config).read_text()).get("bench", []):
             if "deck" in bench:
                 drawn = DRAWN.search(deck_text(bench["deck"]))
                 sources[bench["name"]] = "extracted core" if drawn else "schematic"
+            elif bench["name"] == "flow":
+                sources[bench["name"]] = "routed logic, worse of the kit's slow and fast corners"
             elif "no_corners" in bench:
                 sources[bench["name"]] = "RTL"
             else:

@@ -38,42 +38,45 @@ specification's, from signoff/bustac.limits.toml, and the project's own, from
 signoff/bustac.toml and signoff/core.toml. A row listed in signoff/pending is still open.
 
 <!-- results: written by make results, do not edit -->
-Written from the values.csv of signoff/bustac.toml in the clean-clone `.ci/run` of commit dcab0a0 (2026-12-20, 8 cores, empty HOME), and `signoff run signoff/core.toml` of the same layout and core_gain testbench with its bias port mended (2026-12-20); the values.csv files beside this one are signoff's own, copied by `make results`.
+Written from the values.csv of signoff/bustac.toml and signoff/core.toml in the clean-clone `.ci/run` of commit 83cc5dd (2026-12-20, 8 cores, empty HOME); the values.csv files beside this one are signoff's own, copied by `make results`.
 
 | row | limit | tt | ss_cold | ff_hot | source | state |
 |---|---|---|---|---|---|---|
-| bin_width_a | 89.88 to 105.47 ps | 96.45 to 98.64 (10 samples) | 95.6 to 98.08 (10 samples) | 97.33 to 99.41 (10 samples) | extracted core | met |
-| bin_width_b | 179.69 to 210.92 ps | 194.8 | 193.4 | 196.5 | extracted core | met |
-| ramp_nonlinearity | at most 1 LSB | 0.08139 | 0.1224 | 0.09385 | extracted core | met |
+| bin_width_a | 89.88 to 105.47 ps | 96.91 to 98.5 (10 samples) | 95.88 to 97.74 (10 samples) | 97.89 to 99.35 (10 samples) | extracted core | met |
+| bin_width_b | 179.69 to 210.92 ps | 194.8 | 193.3 | 196.5 | extracted core | met |
+| ramp_nonlinearity | at most 1 LSB | 0.08145 | 0.12 | 0.09424 | extracted core | met |
 | dnl_a | at most 0.5 LSB | not run | not run | not run | none | not run, listed as pending |
 | inl_a | at most 1 LSB | not run | not run | not run | none | not run, listed as pending |
 | model_agreement | at most 3 % | not run | not run | not run | none | not run, listed as pending |
-| conversion_time_a | at most 1400 ns | 1251 | 1245 | 1251 | extracted core | met |
-| conversion_time_b | at most 1400 ns | 1276 | 1276 | 1276 | extracted core | met |
-| conversion_lsb | 89.88 to 105.47 ps | 98.44 | 98.43 | 99.26 | extracted core | met |
-| conversion_error | at most 2 LSB | 1.036 | not judged | not judged | extracted core | met |
+| conversion_time_a | at most 1400 ns | 1251 | 1251 | 1251 | extracted core | met |
+| conversion_time_b | at most 1400 ns | 1276 | 1276 | 1282 | extracted core | met |
+| conversion_lsb | 89.88 to 105.47 ps | 98.44 | 97.65 | 99.26 | extracted core | met |
+| conversion_error | at most 2 LSB | 1.046 | not judged | not judged | extracted core | met |
 | analog_power | at most 150 uW | 96.9 | not judged | not judged | extracted core | met |
 | tac_stability | at least 60 deg | 80.46 | 71.3 | 80.01 | schematic | met |
-| noise | at most 30 ps, stretch | 40.16 | 33.8 | 45.01 | schematic | missed |
+| noise | at most 30 ps, stretch | 40.16 | 33.81 | 45.02 | schematic | missed |
 | inl_b | at most 1 LSB, stretch | not run | not run | not run | none | not run |
 | logic_bench | at most 0 | not run | not judged | not judged | none | not run, listed as pending |
 | logic_reset | at most 0 | 0 | not judged | not judged | RTL | met |
-| logic_route | at most 0 | not run | not judged | not judged | none | not run |
-| logic_setup_slack | at least 0 ns | not run | not judged | not judged | none | not run |
-| logic_hold_slack | at least 0 ns | not run | not judged | not judged | none | not run |
-| source_headroom | at least 50 mV | 126.3 | 10.04 | 89.54 | schematic | missed |
+| logic_route | at most 0 | 0 | not judged | not judged | routed logic, worse of the kit's slow and fast corners | met |
+| logic_setup_slack | at least 0 ns | 0.1759 | not judged | not judged | routed logic, worse of the kit's slow and fast corners | met |
+| logic_hold_slack | at least 0 ns | 0.0797 | not judged | not judged | routed logic, worse of the kit's slow and fast corners | met |
+| source_headroom | at least 50 mV | 79.71 | 68.32 | 89.93 | schematic | met |
 | boost_stability | at least 60 deg | 70.95 | 70.71 | 70.57 | schematic | met |
 | startup_time | at most 10 us | 4.264 | 3.673 | 4.293 | schematic | met |
-| conversion_error_corners | at most 2 LSB | 1.036 | 2.066 | 1.046 | extracted core | missed, listed as pending |
-| vref_memory | at most 0.25 LSB | not judged | 0.1588 | not judged | extracted core | met |
-| core_expansion | 59.26 to 69.54 | 64.18 | 64.87 | 63.52 | extracted | met |
+| conversion_error_corners | at most 2 LSB | 1.046 | 2.048 | 1.046 | extracted core | missed, listed as pending |
+| vref_memory | at most 0.25 LSB | not judged | 0.1865 | not judged | extracted core | met |
+| core_expansion | 59.26 to 69.54 | 64.18 | 64.88 | 63.52 | extracted | met |
 <!-- end of results -->
 
 tac_loop, boost_loop, noise and headroom simulate the core's schematic leaves, because they
 break a loop inside the core, run .noise on single blocks or probe the core's devices. Every
-other testbench of signoff/bustac.toml simulates the extracted core. The model rows (dnl_a,
-inl_a, inl_b, model_agreement) and the logic's bench and flow rows are not built yet and stand in
-signoff/pending, with the other open items.
+other testbench of signoff/bustac.toml simulates the extracted core. The flow testbench takes
+bustac_ctrl through the kit's stock OpenROAD flow (flow/) and reports the worse of its slow and
+fast corners with a 5% derate. The model rows (dnl_a, inl_a, inl_b, model_agreement) and the
+logic's self-checking bench are not built yet and stand in signoff/pending, with the other open
+items. The code that turns a code histogram into DNL and INL (bustac.linearity) is built and
+tested, and waits for the model.
 
 Further records, each run outside CI and written down with its run: the crossed corners of
 every block (doc/crossed_corners.rst), the comparator's offset over 30 mismatch samples
@@ -110,32 +113,33 @@ unconnected.
 ## Simulation time
 
 Every figure here is from the clean-clone `.ci/run` that the results table names, on 8 cores,
-with the extracted core. The whole run took 41 minutes, 34.9 of them in the spec check of
-signoff/bustac.toml, and its simulations took about 207 minutes of one core, and the whole run 224 minutes of CPU time (user plus system). Both
-are over the 30 minutes and 150 minutes aimed at, and stand in signoff/pending (ci_time). On a
-2-core machine the run would take about two hours, at the limit for a landing. The times are
-wall minutes of each ngspice run while 8 ran at once, and the simulated times are the decks' own
-stop times.
+with the extracted core. The whole run took 18.5 minutes, 15.2 of them in the spec check of
+signoff/bustac.toml, and 108 minutes of CPU time (user plus system), against the 30 minutes and
+150 minutes aimed at. By its CPU time it would take about 55 minutes on a 2-core machine. The times are wall
+minutes of each run while 8 ran at once, and the simulated times are the decks' own stop times.
 
-| testbench | runs in CI | simulated us a run | minutes a run | minutes per simulated us | minutes in all |
-|---|---|---|---|---|---|
-| conversion | 3 corners | 3.45 | 13.4 to 13.9 | 3.9 to 4.0 | 41.0 |
-| conversion_b | 3 corners | 2.39 | 9.3 to 9.5 | 3.9 to 4.0 | 28.2 |
-| vref_memory | ss_cold | 3.45 | 13.0 | 3.8 | 13.0 |
-| bin_a | 3 corners x 10 samples | 2.07 | 2.7 to 3.4 | 1.3 to 1.6 | 93.2 |
-| bin_b | 3 corners | 2.10 | 2.6 to 3.0 | 1.2 to 1.4 | 8.5 |
-| ramp_linearity | 3 corners | 16 ramps and a rundown | 3.6 to 3.9 | | 11.4 |
-| headroom | 3 corners | 2 ramps and a rundown | 2.3 to 2.7 | | 7.5 |
-| boost_loop, noise, startup, tac_loop | 3 corners each | ac, .noise, 30 us | 0.1 to 0.6 | | 4.1 |
+| testbench | runs in CI | simulated us a run | minutes a run | minutes per simulated us | budget (min/us) | minutes in all |
+|---|---|---|---|---|---|---|
+| conversion | 3 corners | 3.45 | 5.2 to 5.3 | 1.5 | 2 | 15.8 |
+| conversion_b | 3 corners | 2.39 | 2.4 to 2.7 | 1.0 to 1.1 | 1.5 | 7.7 |
+| vref_memory | ss_cold | 3.45 | 3.6 | 1.05 | 1.5 | 3.6 |
+| bin_a | 3 corners x 10 samples | 2.07 | 1.5 to 2.0 | 0.7 to 1.0 | 1.2 | 54.0 |
+| bin_b | 3 corners | 2.10 | 1.5 to 1.7 | 0.7 to 0.8 | 1.2 | 4.9 |
+| ramp_linearity | 3 corners | 16 ramps and a rundown | 2.0 to 2.1 | | | 6.2 |
+| headroom | 3 corners | 2 ramps and a rundown | 1.1 to 1.2 | | | 3.4 |
+| boost_loop, noise, startup, tac_loop | 3 corners each | ac, .noise, 30 us | 0.1 to 0.3 | | | 1.9 |
+| flow | once | OpenROAD, 2 threads | 1.7 | | | 1.7 |
 
-The budget of a whole-circuit testbench is 5 minutes per simulated microsecond and that of a
-bin-width testbench 2, from the profile in doc/simulation_time.rst. About 90% of a run is the
-evaluation of the PSP models at each Newton iteration, so KLU saved nothing, and ngspice's lower
-truncation tolerance with XSPICE devices doubles the time points of the whole-circuit testbenches;
-restoring it halved their time but moved two codes, so it is not used. The whole-circuit
-testbenches stay over the 5 minutes a run aimed at. The range polarity fault reruns bin_b at the
-three corners, and signoff/core.toml (DRC, LVS, extraction, core_gain and the layout fault) takes
-about a minute.
+The whole-circuit testbenches run the logic through XSPICE, for which ngspice lowers the
+truncation tolerance to 1. conversion_b and vref_memory restore ngspice's default of 7, which
+takes 41% fewer iterations. The conversion testbench takes 2, because larger tolerances leave
+every ramp about 0.8 LSB high, which moves absolute codes but not bin widths. bin_a and bin_b
+keep gear with steps of up to 0.3 ns, because cheaper steps each stopped one of the 30 mismatch
+samples. The conversion testbench at tt took 5.3 minutes in CI, above the 5 minutes a run aimed
+at for a whole-circuit testbench, and 6.7 minutes alone on one core while two other simulations
+ran. The profile, the tolerance study and the options tried are in doc/simulation_time.rst. The
+range polarity fault reruns bin_b at the three corners (2.9 minutes), and signoff/core.toml (DRC,
+LVS, extraction, core_gain and the layout fault) takes under a minute.
 
 ## Setting up
 
