@@ -28,45 +28,72 @@ C {opin.sym} -1200 0 0 0 {name=p11 lab=vref}
 C {lab_pin.sym} -1200 0 0 0 {name=l11 lab=vref}
 C {opin.sym} -1200 40 0 0 {name=p12 lab=vbnp}
 C {lab_pin.sym} -1200 40 0 0 {name=l164 lab=vbnp}
-T {reference mirror} -40 -920 0 0 0.2 0.2 {}
+T {reference mirror} -60 -960 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -800 0 0 {name=MN0 w=0.5u l=4u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -830 0 1 {name=l12 lab=iref}
-C {lab_pin.sym} -20 -800 0 0 {name=l13 lab=iref}
-C {lab_pin.sym} 20 -770 0 1 {name=l14 lab=vss}
-C {lab_pin.sym} 20 -800 0 1 {name=l15 lab=vss}
-T {iref diode, ten 0.5 uA units} 60 -860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 -800 0 0 {name=MN1 w=0.47u l=4u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 -830 0 1 {name=l16 lab=vbp}
-C {lab_pin.sym} 300 -800 0 0 {name=l17 lab=iref}
-C {lab_pin.sym} 340 -770 0 1 {name=l18 lab=vss}
-C {lab_pin.sym} 340 -800 0 1 {name=l19 lab=vss}
-T {narrowed 6%, its drain sits 0.2 V above the diode} 380 -860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 -800 0 0 {name=MN2 w=0.5u l=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 -830 0 1 {name=l20 lab=vbpc}
-C {lab_pin.sym} 620 -800 0 0 {name=l21 lab=iref}
-C {lab_pin.sym} 660 -770 0 1 {name=l22 lab=vss}
-C {lab_pin.sym} 660 -800 0 1 {name=l23 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 -800 0 0 {name=MN3 w=0.5u l=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 -830 0 1 {name=l24 lab=vbpl}
-C {lab_pin.sym} 940 -800 0 0 {name=l25 lab=iref}
-C {lab_pin.sym} 980 -770 0 1 {name=l26 lab=vss}
-C {lab_pin.sym} 980 -800 0 1 {name=l27 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -800 0 0 {name=MN4 w=0.5u l=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 -830 0 1 {name=l28 lab=vbplc}
-C {lab_pin.sym} 1260 -800 0 0 {name=l29 lab=iref}
-C {lab_pin.sym} 1300 -770 0 1 {name=l30 lab=vss}
-C {lab_pin.sym} 1300 -800 0 1 {name=l31 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -800 0 0 {name=MN6 w=0.5u l=4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 -830 0 1 {name=l32 lab=vmirror}
-C {lab_pin.sym} 1580 -800 0 0 {name=l33 lab=iref}
-C {lab_pin.sym} 1620 -770 0 1 {name=l34 lab=vss}
-C {lab_pin.sym} 1620 -800 0 1 {name=l35 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 -800 0 0 {name=MN5 w=0.5u l=4u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1940 -830 0 1 {name=l36 lab=vref}
-C {lab_pin.sym} 1900 -800 0 0 {name=l37 lab=iref}
-C {lab_pin.sym} 1940 -770 0 1 {name=l38 lab=vss}
-C {lab_pin.sym} 1940 -800 0 1 {name=l39 lab=vss}
-T {follower sink, 6 uA for 90 ns recovery} 1980 -860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 -800 0 0 {name=MN1 w=0.47u l=4u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 -800 0 0 {name=MN2 w=0.5u l=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 -800 0 0 {name=MN3 w=0.5u l=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 -800 0 0 {name=MN4 w=0.5u l=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -800 0 0 {name=MN6 w=0.5u l=4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 -800 0 0 {name=MN5 w=0.5u l=4u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
+N 20 -800 20 -770 {}
+N 20 -770 20 -740 {}
+N -20 -800 -20 -880 {}
+N 20 -830 20 -880 {}
+N 260 -800 260 -770 {}
+N 260 -770 260 -740 {}
+N 220 -800 220 -880 {}
+N 260 -830 260 -850 {}
+N 500 -800 500 -770 {}
+N 500 -770 500 -740 {}
+N 460 -800 460 -880 {}
+N 500 -830 500 -850 {}
+N 740 -800 740 -770 {}
+N 740 -770 740 -740 {}
+N 700 -800 700 -880 {}
+N 740 -830 740 -850 {}
+N 980 -800 980 -770 {}
+N 980 -770 980 -740 {}
+N 940 -800 940 -880 {}
+N 980 -830 980 -850 {}
+N 1220 -800 1220 -770 {}
+N 1220 -770 1220 -740 {}
+N 1180 -800 1180 -880 {}
+N 1220 -830 1220 -850 {}
+N 1460 -800 1460 -770 {}
+N 1460 -770 1460 -740 {}
+N 1420 -800 1420 -880 {}
+N 1460 -830 1460 -850 {}
+N -520 -880 -400 -880 {}
+N -400 -880 -20 -880 {}
+N -20 -880 20 -880 {}
+N 20 -880 220 -880 {}
+N 220 -880 460 -880 {}
+N 460 -880 700 -880 {}
+N 700 -880 940 -880 {}
+N 940 -880 1180 -880 {}
+N 1180 -880 1420 -880 {}
+N -520 -740 -400 -740 {}
+N -400 -740 20 -740 {}
+N 20 -740 260 -740 {}
+N 260 -740 500 -740 {}
+N 500 -740 740 -740 {}
+N 740 -740 980 -740 {}
+N 980 -740 1220 -740 {}
+N 1220 -740 1460 -740 {}
+C {lab_pin.sym} 260 -850 0 1 {name=l200 lab=vbp}
+C {lab_pin.sym} 500 -850 0 1 {name=l201 lab=vbpc}
+C {lab_pin.sym} 740 -850 0 1 {name=l202 lab=vbpl}
+C {lab_pin.sym} 980 -850 0 1 {name=l203 lab=vbplc}
+C {lab_pin.sym} 1220 -850 0 1 {name=l204 lab=vmirror}
+C {lab_pin.sym} 1460 -850 0 1 {name=l205 lab=vref}
+C {lab_pin.sym} -520 -880 0 0 {name=l206 lab=iref}
+C {lab_pin.sym} -520 -740 0 0 {name=l207 lab=vss}
+T {iref diode, ten 0.5 uA units} -20 -720 0 0 0.2 0.2 {}
+T {narrowed 6%, its drain sits
+0.2 V above the diode} 220 -720 0 0 0.2 0.2 {}
+T {follower sink, 6 uA
+for 90 ns recovery} 1420 -720 0 0 0.2 0.2 {}
 T {master line} -40 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MP1 w=1u l=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l40 lab=vdd}
@@ -283,12 +310,13 @@ C {lab_pin.sym} 300 2200 0 0 {name=l184 lab=vbnp}
 C {lab_pin.sym} 340 2230 0 1 {name=l185 lab=vss}
 C {lab_pin.sym} 340 2200 0 1 {name=l186 lab=vss}
 T {0.5 uA units, as in the comparator} 380 2140 0 0 0.2 0.2 {}
-T {master gate decoupling} -40 2480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2600 0 0 {name=CIR w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 0 2570 0 0 {name=l190 lab=iref}
-C {lab_pin.sym} 0 2630 0 0 {name=l191 lab=vss}
-T {holds the iref diode still against the steps of the legs} 60 2540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 640 2200 0 0 {name=CBNP w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 640 2170 0 0 {name=l192 lab=vbnp}
 C {lab_pin.sym} 640 2230 0 0 {name=l193 lab=vss}
 T {takes the comparator clock kick off the tail gate} 700 2140 0 0 0.2 0.2 {}
+T {master gate decoupling} -540 -960 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cmim.sym} -400 -800 0 0 {name=CIR w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
+N -400 -830 -400 -880 {}
+N -400 -770 -400 -740 {}
+T {holds the iref diode still against
+the steps of the legs} -540 -720 0 0 0.2 0.2 {}
