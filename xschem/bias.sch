@@ -94,63 +94,99 @@ T {narrowed 6%, its drain sits
 0.2 V above the diode} 220 -720 0 0 0.2 0.2 {}
 T {follower sink, 6 uA
 for 90 ns recovery} 1420 -720 0 0 0.2 0.2 {}
-T {master line} -40 -520 0 0 0.2 0.2 {}
+T {master line} -60 -540 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MP1 w=1u l=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -430 0 1 {name=l40 lab=vdd}
-C {lab_pin.sym} 20 -370 0 1 {name=l41 lab=master}
-C {lab_pin.sym} -20 -400 0 0 {name=l42 lab=vbp}
-C {lab_pin.sym} 20 -400 0 1 {name=l43 lab=vdd}
-T {ten unit sources, same density as the fast units} 60 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 -400 0 0 {name=MP2 w=1u l=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 -430 0 1 {name=l44 lab=vdd}
-C {lab_pin.sym} 340 -370 0 1 {name=l45 lab=master}
-C {lab_pin.sym} 300 -400 0 0 {name=l46 lab=vbp}
-C {lab_pin.sym} 340 -400 0 1 {name=l47 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 -400 0 0 {name=MP3 w=1u l=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 -430 0 1 {name=l48 lab=vdd}
-C {lab_pin.sym} 660 -370 0 1 {name=l49 lab=master}
-C {lab_pin.sym} 620 -400 0 0 {name=l50 lab=vbp}
-C {lab_pin.sym} 660 -400 0 1 {name=l51 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 -400 0 0 {name=MP4 w=1u l=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 -430 0 1 {name=l52 lab=vdd}
-C {lab_pin.sym} 980 -370 0 1 {name=l53 lab=master}
-C {lab_pin.sym} 940 -400 0 0 {name=l54 lab=vbp}
-C {lab_pin.sym} 980 -400 0 1 {name=l55 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -400 0 0 {name=MP5 w=1u l=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 -430 0 1 {name=l56 lab=vdd}
-C {lab_pin.sym} 1300 -370 0 1 {name=l57 lab=master}
-C {lab_pin.sym} 1260 -400 0 0 {name=l58 lab=vbp}
-C {lab_pin.sym} 1300 -400 0 1 {name=l59 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -400 0 0 {name=MP6 w=1u l=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 -430 0 1 {name=l60 lab=vdd}
-C {lab_pin.sym} 1620 -370 0 1 {name=l61 lab=master}
-C {lab_pin.sym} 1580 -400 0 0 {name=l62 lab=vbp}
-C {lab_pin.sym} 1620 -400 0 1 {name=l63 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 -400 0 0 {name=MP7 w=1u l=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1940 -430 0 1 {name=l64 lab=vdd}
-C {lab_pin.sym} 1940 -370 0 1 {name=l65 lab=master}
-C {lab_pin.sym} 1900 -400 0 0 {name=l66 lab=vbp}
-C {lab_pin.sym} 1940 -400 0 1 {name=l67 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -400 0 0 {name=MP8 w=1u l=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2260 -430 0 1 {name=l68 lab=vdd}
-C {lab_pin.sym} 2260 -370 0 1 {name=l69 lab=master}
-C {lab_pin.sym} 2220 -400 0 0 {name=l70 lab=vbp}
-C {lab_pin.sym} 2260 -400 0 1 {name=l71 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2560 -400 0 0 {name=MP9 w=1u l=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2580 -430 0 1 {name=l72 lab=vdd}
-C {lab_pin.sym} 2580 -370 0 1 {name=l73 lab=master}
-C {lab_pin.sym} 2540 -400 0 0 {name=l74 lab=vbp}
-C {lab_pin.sym} 2580 -400 0 1 {name=l75 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2880 -400 0 0 {name=MP10 w=1u l=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2900 -430 0 1 {name=l76 lab=vdd}
-C {lab_pin.sym} 2900 -370 0 1 {name=l77 lab=master}
-C {lab_pin.sym} 2860 -400 0 0 {name=l78 lab=vbp}
-C {lab_pin.sym} 2900 -400 0 1 {name=l79 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MPC w=1u l=1u ng=1 m=10 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -230 0 1 {name=l80 lab=master}
-C {lab_pin.sym} 20 -170 0 1 {name=l81 lab=vbp}
-C {lab_pin.sym} -20 -200 0 0 {name=l82 lab=vbpc}
-C {lab_pin.sym} 20 -200 0 1 {name=l83 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -400 0 0 {name=MP2 w=1u l=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -400 0 0 {name=MP3 w=1u l=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 -400 0 0 {name=MP4 w=1u l=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 -400 0 0 {name=MP5 w=1u l=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -400 0 0 {name=MP6 w=1u l=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 -400 0 0 {name=MP7 w=1u l=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -400 0 0 {name=MP8 w=1u l=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -400 0 0 {name=MP9 w=1u l=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -400 0 0 {name=MP10 w=1u l=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -240 0 0 {name=MPC w=1u l=1u ng=1 m=10 model=sg13_lv_pmos spiceprefix=X}
+N 20 -400 20 -430 {}
+N 20 -430 20 -460 {}
+N -20 -400 -20 -340 {}
+N 20 -370 20 -300 {}
+N 180 -400 180 -430 {}
+N 180 -430 180 -460 {}
+N 140 -400 140 -340 {}
+N 180 -370 180 -300 {}
+N 340 -400 340 -430 {}
+N 340 -430 340 -460 {}
+N 300 -400 300 -340 {}
+N 340 -370 340 -300 {}
+N 500 -400 500 -430 {}
+N 500 -430 500 -460 {}
+N 460 -400 460 -340 {}
+N 500 -370 500 -300 {}
+N 660 -400 660 -430 {}
+N 660 -430 660 -460 {}
+N 620 -400 620 -340 {}
+N 660 -370 660 -300 {}
+N 820 -400 820 -430 {}
+N 820 -430 820 -460 {}
+N 780 -400 780 -340 {}
+N 820 -370 820 -300 {}
+N 980 -400 980 -430 {}
+N 980 -430 980 -460 {}
+N 940 -400 940 -340 {}
+N 980 -370 980 -300 {}
+N 1140 -400 1140 -430 {}
+N 1140 -430 1140 -460 {}
+N 1100 -400 1100 -340 {}
+N 1140 -370 1140 -300 {}
+N 1300 -400 1300 -430 {}
+N 1300 -430 1300 -460 {}
+N 1260 -400 1260 -340 {}
+N 1300 -370 1300 -300 {}
+N 1460 -400 1460 -430 {}
+N 1460 -430 1460 -460 {}
+N 1420 -400 1420 -340 {}
+N 1460 -370 1460 -300 {}
+N -60 -460 20 -460 {}
+N 20 -460 180 -460 {}
+N 180 -460 340 -460 {}
+N 340 -460 500 -460 {}
+N 500 -460 660 -460 {}
+N 660 -460 820 -460 {}
+N 820 -460 980 -460 {}
+N 980 -460 1140 -460 {}
+N 1140 -460 1300 -460 {}
+N 1300 -460 1460 -460 {}
+N -60 -340 -20 -340 {}
+N -20 -340 140 -340 {}
+N 140 -340 300 -340 {}
+N 300 -340 460 -340 {}
+N 460 -340 620 -340 {}
+N 620 -340 780 -340 {}
+N 780 -340 940 -340 {}
+N 940 -340 1100 -340 {}
+N 1100 -340 1260 -340 {}
+N 1260 -340 1420 -340 {}
+N 20 -300 180 -300 {}
+N 180 -300 340 -300 {}
+N 340 -300 500 -300 {}
+N 500 -300 660 -300 {}
+N 660 -300 820 -300 {}
+N 820 -300 980 -300 {}
+N 980 -300 1140 -300 {}
+N 1140 -300 1300 -300 {}
+N 1300 -300 1460 -300 {}
+N 180 -270 180 -300 {}
+N 140 -240 100 -240 {}
+N 180 -210 180 -180 {}
+N 180 -180 -60 -180 {}
+N -60 -180 -60 -340 {}
+N 180 -180 240 -180 {}
+C {lab_pin.sym} -60 -460 0 0 {name=l208 lab=vdd}
+C {lab_wire.sym} 660 -300 0 0 {name=l209 lab=master}
+C {lab_pin.sym} 100 -240 0 0 {name=l210 lab=vbpc}
+C {lab_pin.sym} 180 -240 0 1 {name=l211 lab=vdd}
+C {lab_pin.sym} 240 -180 0 1 {name=l212 lab=vbp}
+T {ten unit sources, same density as the fast units} -60 -500 0 0 0.2 0.2 {}
 T {range switch} -40 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MR1P w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=l84 lab=vdd}
