@@ -187,44 +187,73 @@ C {lab_pin.sym} 100 -240 0 0 {name=l210 lab=vbpc}
 C {lab_pin.sym} 180 -240 0 1 {name=l211 lab=vdd}
 C {lab_pin.sym} 240 -180 0 1 {name=l212 lab=vbp}
 T {ten unit sources, same density as the fast units} -60 -500 0 0 0.2 0.2 {}
-T {range switch} -40 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MR1P w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 70 0 1 {name=l84 lab=vdd}
-C {lab_pin.sym} 20 130 0 1 {name=l85 lab=range_b}
-C {lab_pin.sym} -20 100 0 0 {name=l86 lab=range_q}
-C {lab_pin.sym} 20 100 0 1 {name=l87 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 100 0 0 {name=MR1N w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 70 0 1 {name=l88 lab=range_b}
-C {lab_pin.sym} 300 100 0 0 {name=l89 lab=range_q}
-C {lab_pin.sym} 340 130 0 1 {name=l90 lab=vss}
-C {lab_pin.sym} 340 100 0 1 {name=l91 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 100 0 0 {name=MR2P w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 70 0 1 {name=l92 lab=vdd}
-C {lab_pin.sym} 660 130 0 1 {name=l93 lab=range_i}
-C {lab_pin.sym} 620 100 0 0 {name=l94 lab=range_b}
-C {lab_pin.sym} 660 100 0 1 {name=l95 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 100 0 0 {name=MR2N w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 70 0 1 {name=l96 lab=range_i}
-C {lab_pin.sym} 940 100 0 0 {name=l97 lab=range_b}
-C {lab_pin.sym} 980 130 0 1 {name=l98 lab=vss}
-C {lab_pin.sym} 980 100 0 1 {name=l99 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MSWN w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 270 0 1 {name=l100 lab=vbp_hi}
-C {lab_pin.sym} -20 300 0 0 {name=l101 lab=range_b}
-C {lab_pin.sym} 20 330 0 1 {name=l102 lab=vbp}
-C {lab_pin.sym} 20 300 0 1 {name=l103 lab=vss}
-T {no dc current, so no offset on vbp_hi} 60 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 300 0 0 {name=MSWP w=1u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 270 0 1 {name=l104 lab=vbp}
-C {lab_pin.sym} 340 330 0 1 {name=l105 lab=vbp_hi}
-C {lab_pin.sym} 300 300 0 0 {name=l106 lab=range_i}
-C {lab_pin.sym} 340 300 0 1 {name=l107 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 300 0 0 {name=MOFF w=0.5u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 270 0 1 {name=l108 lab=vdd}
-C {lab_pin.sym} 660 330 0 1 {name=l109 lab=vbp_hi}
-C {lab_pin.sym} 620 300 0 0 {name=l110 lab=range_b}
-C {lab_pin.sym} 660 300 0 1 {name=l111 lab=vdd}
-T {long channel keeps its leakage into vbp low} 700 240 0 0 0.2 0.2 {}
+T {range switch} -60 -40 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 140 0 0 {name=MR1P w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MR1N w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 140 0 0 {name=MR2P w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 260 0 0 {name=MR2N w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 100 1 0 {name=MSWN w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 300 3 0 {name=MSWP w=1u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 140 0 0 {name=MOFF w=0.5u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 20 140 20 110 {}
+N 20 260 20 290 {}
+N 20 110 20 80 {}
+N 20 290 20 320 {}
+N 20 170 20 200 {}
+N 20 200 20 230 {}
+N -20 140 -20 200 {}
+N -20 200 -20 260 {}
+N 260 140 260 110 {}
+N 260 260 260 290 {}
+N 260 110 260 80 {}
+N 260 290 260 320 {}
+N 260 170 260 200 {}
+N 260 200 260 230 {}
+N 220 140 220 200 {}
+N 220 200 220 260 {}
+N -60 80 20 80 {}
+N 20 80 260 80 {}
+N -60 320 20 320 {}
+N 20 320 260 320 {}
+N -60 200 -20 200 {}
+N 20 200 140 200 {}
+N 140 200 220 200 {}
+N 260 200 380 200 {}
+N 530 120 510 120 {}
+N 510 120 510 200 {}
+N 510 200 510 280 {}
+N 510 280 530 280 {}
+N 590 120 610 120 {}
+N 610 120 610 200 {}
+N 610 200 610 280 {}
+N 610 280 590 280 {}
+N 510 200 460 200 {}
+N 140 200 140 20 {}
+N 140 20 560 20 {}
+N 560 20 560 80 {}
+N 380 200 380 380 {}
+N 380 380 560 380 {}
+N 560 380 560 320 {}
+N 720 140 720 110 {}
+N 560 20 660 20 {}
+N 660 20 660 140 {}
+N 660 140 680 140 {}
+N 720 110 720 80 {}
+N 610 200 720 200 {}
+N 720 200 720 170 {}
+N 720 200 820 200 {}
+C {lab_pin.sym} -60 80 0 0 {name=l213 lab=vdd}
+C {lab_pin.sym} -60 320 0 0 {name=l214 lab=vss}
+C {lab_pin.sym} -60 200 0 0 {name=l215 lab=range_q}
+C {lab_wire.sym} 140 200 0 0 {name=l216 lab=range_b}
+C {lab_wire.sym} 380 200 0 0 {name=l217 lab=range_i}
+C {lab_pin.sym} 560 120 0 1 {name=l218 lab=vss}
+C {lab_pin.sym} 560 280 0 1 {name=l219 lab=vdd}
+C {lab_pin.sym} 460 200 0 0 {name=l220 lab=vbp}
+C {lab_pin.sym} 720 80 0 1 {name=l221 lab=vdd}
+C {lab_pin.sym} 820 200 0 1 {name=l222 lab=vbp_hi}
+T {no dc current, so no offset on vbp_hi} 440 400 0 0 0.2 0.2 {}
+T {long channel keeps its leakage into vbp low} 680 230 0 0 0.2 0.2 {}
 T {cascode bias} -40 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MSR w=1.4u l=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=l112 lab=vdd}
