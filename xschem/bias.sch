@@ -254,35 +254,51 @@ C {lab_pin.sym} 720 80 0 1 {name=l221 lab=vdd}
 C {lab_pin.sym} 820 200 0 1 {name=l222 lab=vbp_hi}
 T {no dc current, so no offset on vbp_hi} 440 400 0 0 0.2 0.2 {}
 T {long channel keeps its leakage into vbp low} 680 230 0 0 0.2 0.2 {}
-T {cascode bias} -40 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MSR w=1.4u l=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 470 0 1 {name=l112 lab=vdd}
-C {lab_pin.sym} 20 530 0 1 {name=l113 lab=replica}
-C {lab_pin.sym} -20 500 0 0 {name=l188 lab=vbpc}
-C {lab_pin.sym} 20 500 0 1 {name=l189 lab=vdd}
-T {unit source replica in triode, so the unit vsd follows vdsat} 60 420 0 0 0.2 0.2 {}
-T {1.4u wide for 68 to 90 mV of source margin at four unit currents} 60 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 500 0 0 {name=MCR w=1u l=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 470 0 1 {name=l114 lab=replica}
-C {lab_pin.sym} 340 530 0 1 {name=l115 lab=vbpc}
-C {lab_pin.sym} 300 500 0 0 {name=l116 lab=vbpc}
-C {lab_pin.sym} 340 500 0 1 {name=l117 lab=vdd}
-T {four unit cascodes} 380 440 0 0 0.2 0.2 {}
-T {tac load bias} -40 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MLR w=1u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 870 0 1 {name=l118 lab=vdd}
-C {lab_pin.sym} 20 930 0 1 {name=l119 lab=vbpl}
-C {lab_pin.sym} -20 900 0 0 {name=l120 lab=vbpl}
-C {lab_pin.sym} 20 900 0 1 {name=l121 lab=vdd}
-C {sg13g2_pr/rppd.sym} 320 900 0 0 {name=RP w=0.5u l=423u b=0 m=1 model=rppd spiceprefix=X body=vss}
-C {lab_pin.sym} 320 870 0 0 {name=l122 lab=vdd}
-C {lab_pin.sym} 320 930 0 0 {name=l123 lab=pdrop}
-T {load vsd, 0.22 V at 1 uA} 380 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 900 0 0 {name=MLCR w=0.5u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 870 0 1 {name=l124 lab=pdrop}
-C {lab_pin.sym} 660 930 0 1 {name=l125 lab=vbplc}
-C {lab_pin.sym} 620 900 0 0 {name=l126 lab=vbplc}
-C {lab_pin.sym} 660 900 0 1 {name=l127 lab=vdd}
+T {cascode bias} -60 460 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MSR w=1.4u l=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=MCR w=1u l=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+N 20 600 20 570 {}
+N 20 570 20 540 {}
+N 20 540 -60 540 {}
+N 20 630 20 650 {}
+N 20 650 20 670 {}
+N -20 600 -20 700 {}
+N -20 700 -20 760 {}
+N -20 760 20 760 {}
+N 20 760 20 730 {}
+N 20 760 80 760 {}
+C {lab_pin.sym} 20 700 0 1 {name=l223 lab=vdd}
+C {lab_pin.sym} -60 540 0 0 {name=l224 lab=vdd}
+C {lab_wire.sym} 20 650 0 0 {name=l225 lab=replica}
+C {lab_pin.sym} 80 760 0 1 {name=l226 lab=vbpc}
+T {unit source replica in triode, so the unit vsd follows vdsat} 130 580 0 0 0.2 0.2 {}
+T {1.4u wide for 68 to 90 mV of source margin at four unit currents} 130 595 0 0 0.2 0.2 {}
+T {four unit cascodes} 130 690 0 0 0.2 0.2 {}
+T {tac load bias} -60 860 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MLR w=1u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 240 1000 0 0 {name=RP w=0.5u l=423u b=0 m=1 model=rppd spiceprefix=X body=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 1100 0 0 {name=MLCR w=0.5u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 20 1000 20 970 {}
+N 20 970 20 940 {}
+N 240 970 240 940 {}
+N -60 940 20 940 {}
+N 20 940 240 940 {}
+N -20 1000 -20 1060 {}
+N -20 1060 20 1060 {}
+N 20 1060 20 1030 {}
+N 20 1060 80 1060 {}
+N 240 1030 240 1050 {}
+N 240 1050 240 1070 {}
+N 200 1100 200 1160 {}
+N 200 1160 240 1160 {}
+N 240 1160 240 1130 {}
+N 240 1160 300 1160 {}
+C {lab_pin.sym} 240 1100 0 1 {name=l227 lab=vdd}
+C {lab_pin.sym} -60 940 0 0 {name=l228 lab=vdd}
+C {lab_pin.sym} 80 1060 0 1 {name=l229 lab=vbpl}
+C {lab_wire.sym} 240 1050 0 0 {name=l230 lab=pdrop}
+C {lab_pin.sym} 300 1160 0 1 {name=l231 lab=vbplc}
+T {load vsd, 0.22 V at 1 uA} 370 990 0 0 0.2 0.2 {}
 T {reference voltage} -40 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=MVR w=1u l=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 1 {name=l128 lab=vdd}
