@@ -299,85 +299,118 @@ C {lab_pin.sym} 80 1060 0 1 {name=l229 lab=vbpl}
 C {lab_wire.sym} 240 1050 0 0 {name=l230 lab=pdrop}
 C {lab_pin.sym} 300 1160 0 1 {name=l231 lab=vbplc}
 T {load vsd, 0.22 V at 1 uA} 370 990 0 0 0.2 0.2 {}
-T {reference voltage} -40 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=MVR w=1u l=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1270 0 1 {name=l128 lab=vdd}
-C {lab_pin.sym} 20 1330 0 1 {name=l129 lab=vmirror}
-C {lab_pin.sym} -20 1300 0 0 {name=l130 lab=vmirror}
-C {lab_pin.sym} 20 1300 0 1 {name=l131 lab=vdd}
-T {own mirror, because vbpl carries the integrator load steps} 60 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 1300 0 0 {name=MVS w=2u l=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 1270 0 1 {name=l132 lab=vdd}
-C {lab_pin.sym} 340 1330 0 1 {name=l133 lab=vgate}
-C {lab_pin.sym} 300 1300 0 0 {name=l134 lab=vmirror}
-C {lab_pin.sym} 340 1300 0 1 {name=l135 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1300 0 0 {name=MVD w=20u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 1270 0 1 {name=l136 lab=vgate}
-C {lab_pin.sym} 620 1300 0 0 {name=l137 lab=vgate}
-C {lab_pin.sym} 660 1330 0 1 {name=l138 lab=vtop}
-C {lab_pin.sym} 660 1300 0 1 {name=l139 lab=vss}
-C {sg13g2_pr/rppd.sym} 960 1300 0 0 {name=RV1 w=0.5u l=194u b=0 m=1 model=rppd spiceprefix=X body=vss}
-C {lab_pin.sym} 960 1270 0 0 {name=l140 lab=vtop}
-C {lab_pin.sym} 960 1330 0 0 {name=l141 lab=vbnc}
-C {sg13g2_pr/rppd.sym} 1280 1300 0 0 {name=RV2 w=0.5u l=75u b=0 m=1 model=rppd spiceprefix=X body=vss}
-C {lab_pin.sym} 1280 1270 0 0 {name=l142 lab=vbnc}
-C {lab_pin.sym} 1280 1330 0 0 {name=l143 lab=vss}
-T {vbnc tap near 0.15 V} 1340 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1300 0 0 {name=MVF w=30u l=0.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 1270 0 1 {name=l144 lab=vdd}
-C {lab_pin.sym} 1580 1300 0 0 {name=l145 lab=vfilt}
-C {lab_pin.sym} 1620 1330 0 1 {name=l146 lab=vref}
-C {lab_pin.sym} 1620 1300 0 1 {name=l147 lab=vss}
-T {follower at the diode density} 1660 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1920 1300 0 0 {name=CVG w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1920 1270 0 0 {name=l148 lab=vfilt}
-C {lab_pin.sym} 1920 1330 0 0 {name=l149 lab=vss}
-T {filter unit, also keeps the follower gate still when vref is kicked} 1980 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1500 0 0 {name=CV1 w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 0 1470 0 0 {name=l150 lab=vref}
-C {lab_pin.sym} 0 1530 0 0 {name=l151 lab=vss}
-T {seven 300 fF units, 2.1 pF} 60 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 320 1500 0 0 {name=CV2 w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 320 1470 0 0 {name=l152 lab=vref}
-C {lab_pin.sym} 320 1530 0 0 {name=l153 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 640 1500 0 0 {name=CV3 w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 640 1470 0 0 {name=l154 lab=vref}
-C {lab_pin.sym} 640 1530 0 0 {name=l155 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 960 1500 0 0 {name=CV4 w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 960 1470 0 0 {name=l156 lab=vref}
-C {lab_pin.sym} 960 1530 0 0 {name=l157 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1280 1500 0 0 {name=CV5 w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1280 1470 0 0 {name=l158 lab=vref}
-C {lab_pin.sym} 1280 1530 0 0 {name=l159 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1600 1500 0 0 {name=CV6 w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1600 1470 0 0 {name=l160 lab=vref}
-C {lab_pin.sym} 1600 1530 0 0 {name=l161 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1920 1500 0 0 {name=CV7 w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1920 1470 0 0 {name=l162 lab=vref}
-C {lab_pin.sym} 1920 1530 0 0 {name=l163 lab=vss}
-T {reference filter} -40 1680 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=RF w=0.5u l=200u b=0 m=1 model=rppd spiceprefix=X body=vss}
-C {lab_pin.sym} 0 1770 0 0 {name=l165 lab=vgate}
-C {lab_pin.sym} 0 1830 0 0 {name=l166 lab=vfilt}
-T {with the generator and seven units near 0.55 us} 60 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 320 1800 0 0 {name=CFL1 w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 320 1770 0 0 {name=l167 lab=vfilt}
-C {lab_pin.sym} 320 1830 0 0 {name=l168 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 640 1800 0 0 {name=CFL2 w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 640 1770 0 0 {name=l169 lab=vfilt}
-C {lab_pin.sym} 640 1830 0 0 {name=l170 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 960 1800 0 0 {name=CFL3 w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 960 1770 0 0 {name=l171 lab=vfilt}
-C {lab_pin.sym} 960 1830 0 0 {name=l172 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1280 1800 0 0 {name=CFL4 w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1280 1770 0 0 {name=l173 lab=vfilt}
-C {lab_pin.sym} 1280 1830 0 0 {name=l174 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1600 1800 0 0 {name=CFL5 w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1600 1770 0 0 {name=l175 lab=vfilt}
-C {lab_pin.sym} 1600 1830 0 0 {name=l176 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1920 1800 0 0 {name=CFL6 w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1920 1770 0 0 {name=l177 lab=vfilt}
-C {lab_pin.sym} 1920 1830 0 0 {name=l178 lab=vss}
+T {reference voltage} -120 1260 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 1 {name=MVR w=1u l=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 1400 0 0 {name=MVS w=2u l=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 1520 0 0 {name=MVD w=20u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 140 1620 0 0 {name=RV1 w=0.5u l=194u b=0 m=1 model=rppd spiceprefix=X body=vss}
+C {sg13g2_pr/rppd.sym} 140 1720 0 0 {name=RV2 w=0.5u l=75u b=0 m=1 model=rppd spiceprefix=X body=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1640 0 0 {name=MVF w=30u l=0.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1420 1710 0 0 {name=CVG w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1680 1750 0 0 {name=CV1 w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1840 1750 0 0 {name=CV2 w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 1750 0 0 {name=CV3 w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2160 1750 0 0 {name=CV4 w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2320 1750 0 0 {name=CV5 w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2480 1750 0 0 {name=CV6 w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2640 1750 0 0 {name=CV7 w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 300 1470 3 0 {name=RF w=0.5u l=200u b=0 m=1 model=rppd spiceprefix=X body=vss}
+C {sg13g2_pr/cap_cmim.sym} 460 1710 0 0 {name=CFL1 w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 620 1710 0 0 {name=CFL2 w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 780 1710 0 0 {name=CFL3 w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 940 1710 0 0 {name=CFL4 w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 1710 0 0 {name=CFL5 w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1260 1710 0 0 {name=CFL6 w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
+N -20 1400 -20 1370 {}
+N 140 1400 140 1370 {}
+N -20 1370 -20 1340 {}
+N 140 1370 140 1340 {}
+N 1580 1610 1580 1340 {}
+N -100 1340 -20 1340 {}
+N -20 1340 140 1340 {}
+N 140 1340 1580 1340 {}
+N 20 1400 60 1400 {}
+N 60 1400 100 1400 {}
+N -20 1430 -20 1450 {}
+N -20 1450 60 1450 {}
+N 60 1450 60 1400 {}
+N -20 1450 -80 1450 {}
+N 140 1430 140 1470 {}
+N 140 1470 140 1490 {}
+N 100 1520 100 1470 {}
+N 100 1470 140 1470 {}
+N 140 1550 140 1570 {}
+N 140 1570 140 1590 {}
+N 140 1650 140 1670 {}
+N 140 1670 140 1690 {}
+N 140 1670 80 1670 {}
+N 140 1750 140 1780 {}
+N 140 1470 270 1470 {}
+N 330 1470 360 1470 {}
+N 360 1470 360 1640 {}
+N 460 1680 460 1640 {}
+N 460 1740 460 1780 {}
+N 620 1680 620 1640 {}
+N 620 1740 620 1780 {}
+N 780 1680 780 1640 {}
+N 780 1740 780 1780 {}
+N 940 1680 940 1640 {}
+N 940 1740 940 1780 {}
+N 1100 1680 1100 1640 {}
+N 1100 1740 1100 1780 {}
+N 1260 1680 1260 1640 {}
+N 1260 1740 1260 1780 {}
+N 1420 1680 1420 1640 {}
+N 1420 1740 1420 1780 {}
+N 360 1640 460 1640 {}
+N 460 1640 620 1640 {}
+N 620 1640 780 1640 {}
+N 780 1640 940 1640 {}
+N 940 1640 1100 1640 {}
+N 1100 1640 1260 1640 {}
+N 1260 1640 1420 1640 {}
+N 1420 1640 1540 1640 {}
+N 1580 1670 1580 1720 {}
+N 1580 1720 1680 1720 {}
+N 1680 1720 1840 1720 {}
+N 1840 1720 2000 1720 {}
+N 2000 1720 2160 1720 {}
+N 2160 1720 2320 1720 {}
+N 2320 1720 2480 1720 {}
+N 2480 1720 2640 1720 {}
+N 2640 1720 2720 1720 {}
+N 0 1780 140 1780 {}
+N 140 1780 460 1780 {}
+N 460 1780 620 1780 {}
+N 620 1780 780 1780 {}
+N 780 1780 940 1780 {}
+N 940 1780 1100 1780 {}
+N 1100 1780 1260 1780 {}
+N 1260 1780 1420 1780 {}
+N 1420 1780 1680 1780 {}
+N 1680 1780 1840 1780 {}
+N 1840 1780 2000 1780 {}
+N 2000 1780 2160 1780 {}
+N 2160 1780 2320 1780 {}
+N 2320 1780 2480 1780 {}
+N 2480 1780 2640 1780 {}
+C {lab_pin.sym} -100 1340 0 0 {name=l232 lab=vdd}
+C {lab_pin.sym} -80 1450 0 0 {name=l233 lab=vmirror}
+C {lab_wire.sym} 140 1470 0 0 {name=l234 lab=vgate}
+C {lab_pin.sym} 140 1520 0 1 {name=l235 lab=vss}
+C {lab_wire.sym} 140 1570 0 0 {name=l236 lab=vtop}
+C {lab_pin.sym} 80 1670 0 0 {name=l237 lab=vbnc}
+C {lab_wire.sym} 360 1640 0 0 {name=l238 lab=vfilt}
+C {lab_pin.sym} 1580 1640 0 1 {name=l239 lab=vss}
+C {lab_pin.sym} 0 1780 0 0 {name=l240 lab=vss}
+C {lab_pin.sym} 2720 1720 0 1 {name=l241 lab=vref}
+T {vbnc tap near 0.15 V} -100 1690 0 0 0.2 0.2 {}
+T {reference filter} 380 1460 0 0 0.4 0.4 {}
+T {with the generator and seven units near 0.55 us} 380 1500 0 0 0.2 0.2 {}
+T {filter unit, also keeps the follower
+gate still when vref is kicked} 1340 1800 0 0 0.2 0.2 {}
+T {follower at the diode density} 1620 1570 0 0 0.2 0.2 {}
+T {seven 300 fF units, 2.1 pF} 1660 1690 0 0 0.2 0.2 {}
 T {comparator bias} -40 2080 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=MVB w=1u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2170 0 1 {name=l179 lab=vdd}
