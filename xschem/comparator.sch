@@ -11,26 +11,58 @@ C {ipin.sym} 640 380 0 0 {name=p4 lab=inp}
 C {ipin.sym} 960 380 0 1 {name=p5 lab=inn}
 C {opin.sym} 3780 430 0 0 {name=p6 lab=out}
 C {ipin.sym} 720 480 0 0 {name=p7 lab=vbnp}
-T {clock buffer} 40 20 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 380 0 0 {name=MCK1P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 480 0 0 {name=MCK1N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 380 0 0 {name=MCK1P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 480 0 0 {name=MCK2N l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 380 0 0 {name=MCK2P l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 480 0 0 {name=MPTAIL l=4u w=0.5u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 380 0 0 {name=MPINP l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 380 0 1 {name=MPINN l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 280 0 0 {name=MPCASN l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 280 0 1 {name=MPCASP l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 180 0 0 {name=MPLOADN l=5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 180 0 1 {name=MPLOADP l=5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 480 0 0 {name=MTAIL l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 380 0 0 {name=MINP l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 380 0 1 {name=MINN l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 280 0 0 {name=MLATP l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 280 0 1 {name=MLATN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 180 0 0 {name=MLOADP l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 180 0 1 {name=MLOADN l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1640 180 0 0 {name=MRSTLP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 180 0 1 {name=MRSTLN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 180 0 0 {name=MRSTXP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2320 180 0 1 {name=MRSTXN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 480 0 0 {name=MSPN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 380 0 0 {name=MSPP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 480 0 0 {name=MSNN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 380 0 0 {name=MSNP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 480 0 0 {name=MQN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3060 480 0 0 {name=MQN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3220 480 0 0 {name=MQN3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 180 0 0 {name=MQP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 280 0 0 {name=MQP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 380 0 0 {name=MQP3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 480 0 0 {name=MQBN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3560 480 0 0 {name=MQBN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 280 0 0 {name=MQBP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 380 0 0 {name=MQBP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 480 0 0 {name=MOUTN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 380 0 0 {name=MOUTP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3960 380 0 0 {name=MCHG l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3960 480 0 0 {name=MCLK l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 480 0 0 {name=MCLRN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 380 0 0 {name=MCLRP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4080 480 0 0 {name=CACT model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
+T {clock buffer} 40 20 0 0 0.3 0.3 {}
 C {lab_pin.sym} 120 380 2 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 120 480 2 0 {name=l2 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 380 0 0 {name=MCK2P l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 480 0 0 {name=MCK2N l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 380 2 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 320 480 2 0 {name=l4 lab=vss}
 C {lab_wire.sym} 200 430 0 0 {name=l5 lab=clkb}
 C {lab_pin.sym} 380 430 2 0 {name=l6 lab=clki}
 T {drives the latch tail and four reset gates} 240 300 0 0 0.2 0.2 {}
 T {preamplifier} 640 20 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 180 0 0 {name=MPLOADN l=5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 280 0 0 {name=MPCASN l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 380 0 0 {name=MPINP l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 180 0 1 {name=MPLOADP l=5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 280 0 1 {name=MPCASP l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 380 0 1 {name=MPINN l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 480 0 0 {name=MPTAIL l=4u w=0.5u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 180 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 680 280 0 0 {name=l8 lab=vdd}
 C {lab_pin.sym} 720 180 2 0 {name=l9 lab=vdd}
@@ -52,17 +84,6 @@ T {gate on vdd, keeps the latch kick off the input drains and so off inp} 960 27
 T {20 um2 for 1.2 mv sigma, weak inversion keeps ptail near 0.3 v} 1010 370 0 0 0.2 0.2 {}
 T {six 0.5 uA units on vbnp, 3 uA, as much as the triode loads take at ss_cold} 900 470 0 0 0.2 0.2 {}
 T {strongarm latch} 1440 20 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 180 0 0 {name=MLOADP l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 280 0 0 {name=MLATP l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 380 0 0 {name=MINP l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 180 0 1 {name=MLOADN l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 280 0 1 {name=MLATN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 380 0 1 {name=MINN l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 480 0 0 {name=MTAIL l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1640 180 0 0 {name=MRSTLP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1480 180 0 0 {name=MRSTXP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2160 180 0 1 {name=MRSTLN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2320 180 0 1 {name=MRSTXN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 180 2 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 1820 280 2 0 {name=l24 lab=vss}
 C {lab_pin.sym} 1820 380 2 0 {name=l25 lab=vss}
@@ -89,25 +110,15 @@ C {lab_wire.sym} 1860 430 0 0 {name=l45 lab=tail}
 T {equal reset devices and a fast clki edge keep the last decision from biasing the next} 1440 60 0 0 0.2 0.2 {}
 T {1 um2 is enough behind the preamplifier gain} 2110 370 0 0 0.2 0.2 {}
 T {sr latch with clear} 2420 20 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 380 0 0 {name=MSPP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 480 0 0 {name=MSPN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 380 2 0 {name=l46 lab=vdd}
 C {lab_pin.sym} 2520 480 2 0 {name=l47 lab=vss}
 C {lab_pin.sym} 2440 430 0 0 {name=l48 lab=lp}
 C {lab_pin.sym} 2580 430 2 0 {name=l49 lab=sp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 380 0 0 {name=MSNP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 480 0 0 {name=MSNN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 380 2 0 {name=l50 lab=vdd}
 C {lab_pin.sym} 2720 480 2 0 {name=l51 lab=vss}
 C {lab_pin.sym} 2640 430 0 0 {name=l52 lab=ln}
 C {lab_pin.sym} 2780 430 2 0 {name=l53 lab=sn}
 T {equal loads on lp and ln whatever the held state} 2440 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2900 180 0 0 {name=MQP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2900 280 0 0 {name=MQP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2900 380 0 0 {name=MQP3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 480 0 0 {name=MQN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3060 480 0 0 {name=MQN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3220 480 0 0 {name=MQN3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_wire.sym} 2920 230 0 0 {name=l54 lab=qmid1}
 C {lab_wire.sym} 2920 330 0 0 {name=l55 lab=qmid2}
 C {lab_wire.sym} 3000 430 0 0 {name=l56 lab=q}
@@ -123,10 +134,6 @@ C {lab_pin.sym} 2880 380 0 0 {name=l65 lab=qb}
 C {lab_pin.sym} 2880 480 0 0 {name=l66 lab=sn}
 C {lab_pin.sym} 3040 480 0 0 {name=l67 lab=clear}
 C {lab_pin.sym} 3200 480 0 0 {name=l68 lab=qb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3400 280 0 0 {name=MQBP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3400 380 0 0 {name=MQBP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 480 0 0 {name=MQBN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3560 480 0 0 {name=MQBN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_wire.sym} 3420 330 0 0 {name=l69 lab=qbmid}
 C {lab_pin.sym} 3420 480 2 0 {name=l70 lab=vss}
 C {lab_pin.sym} 3580 480 2 0 {name=l71 lab=vss}
@@ -136,21 +143,14 @@ C {lab_pin.sym} 3380 280 0 0 {name=l74 lab=sp}
 C {lab_pin.sym} 3380 380 0 0 {name=l75 lab=q}
 C {lab_pin.sym} 3380 480 0 0 {name=l76 lab=sp}
 C {lab_pin.sym} 3540 480 0 0 {name=l77 lab=q}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3700 380 0 0 {name=MOUTP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3700 480 0 0 {name=MOUTN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3720 380 2 0 {name=l78 lab=vdd}
 C {lab_pin.sym} 3720 480 2 0 {name=l79 lab=vss}
 C {lab_wire.sym} 3630 430 0 0 {name=l80 lab=qb}
 T {clock activity timer} 3880 20 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3960 380 0 0 {name=MCHG l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3960 480 0 0 {name=MCLK l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 4080 480 0 0 {name=CACT model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 3980 380 2 0 {name=l81 lab=vdd}
 C {lab_pin.sym} 3980 480 2 0 {name=l82 lab=vss}
 C {lab_pin.sym} 3900 380 0 0 {name=l83 lab=clkb}
 C {lab_pin.sym} 3900 480 0 0 {name=l84 lab=vbnp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 380 0 0 {name=MCLRP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 480 0 0 {name=MCLRN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 380 2 0 {name=l85 lab=vdd}
 C {lab_pin.sym} 4220 480 2 0 {name=l86 lab=vss}
 C {lab_wire.sym} 4130 430 0 0 {name=l87 lab=act}
