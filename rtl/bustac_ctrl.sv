@@ -22,6 +22,9 @@ module bustac_ctrl (
     localparam int N_MAX = 211;
     localparam int RESET_CYCLES = 16;
     localparam int BLANK_CYCLES = 1024;
+    localparam int REFRESH_PERIOD = 512;
+    localparam int REFRESH_CYCLES = 4;
+    localparam int REFRESH_LEAD = 3;
 
     typedef enum logic [1:0] {
         ARMED,
@@ -47,6 +50,8 @@ module bustac_ctrl (
     logic [1:0] range_sync;
     logic       range_latched;
     logic [10:0] blank;
+    logic [8:0] idle;
+    logic [1:0] hit_sync;
     logic       range_pending;
     logic       accept;
 
@@ -78,6 +83,12 @@ module bustac_ctrl (
     always_ff @(posedge hit or negedge hit_clear_n) begin
         if (!hit_clear_n) hit_q <= 1'b0;
         else if (accept) hit_q <= 1'b1;
+    end
+
+    // hit_q is set asynchronously to clk, so the refresh decision reads it through two flops
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) hit_sync <= 2'b00;
+        else hit_sync <= {hit_sync[0], hit_q};
     end
 
     // both edges pass one flop and the same two-input gate, with no inverter on either path
@@ -113,13 +124,22 @@ module bustac_ctrl (
             hit_en      <= 1'b0;
             hit_clear_n <= 1'b0;
             blank       <= 11'd0;
+            idle        <= 9'd0;
             code        <= 8'd255;
             valid       <= 1'b0;
         end else begin
             cmp_q <= cmp_out;
+
+            // the blanking counts through idle refreshes too, so it stays BLANK_CYCLES long
+            if (blank != 11'd0) blank <= blank - 11'd1;
+
             case (state)
                 ARMED: begin
-                    if (blank != 11'd0) blank <= blank - 11'd1;
+                    if (idle != 9'(REFRESH_PERIOD - 1)) idle <= idle + 9'd1;
+
+                    // hits are refused ahead of the refresh, so that a taken hit has reached hit_sync[1]
+                    // by the time rst_tac would rise
+                    if (idle == 9'(REFRESH_PERIOD - REFRESH_LEAD - 1)) hit_en <= 1'b0;
 
                     // a range change while idle starts a refresh at once, which latches it
                     if (range_pending && !hit_q) begin
@@ -137,6 +157,13 @@ module bustac_ctrl (
                     end else if (arm_edge && hit_q) begin
                         hit_en <= 1'b0;
                         valid  <= 1'b0;
+                    end else if (idle == 9'(REFRESH_PERIOD - 1) && !hit_sync[1]) begin
+                        // the refresh runs the last cycles of a reset, so it re-arms and latches the range as one
+                        state       <= RESET;
+                        reset_count <= 5'(RESET_CYCLES - REFRESH_CYCLES);
+                        smp         <= 1'b0;
+                        rst_tac     <= 1'b1;
+                        hit_clear_n <= 1'b0;
                     end
                 end
                 CONVERT: begin
@@ -172,6 +199,7 @@ module bustac_ctrl (
                         smp         <= 1'b1;
                         hit_en      <= 1'b1;
                         hit_clear_n <= 1'b1;
+                        idle        <= 9'd0;
                         if (range_pending) blank <= 11'(BLANK_CYCLES - 1);
                     end
                 end
@@ -187,6 +215,6 @@ module bustac_ctrl (
 
     assign clk_cmp = clk & gate_latch;
 
-    assign busy = hit_q || state != ARMED || range_pending || blank != 11'd0;
+    assign busy = !hit_en || hit_q || state != ARMED || range_pending || blank != 11'd0;
 
 endmodule

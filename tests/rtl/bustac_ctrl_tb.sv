@@ -5,6 +5,9 @@ module bustac_ctrl_tb;
     localparam real TCK = 6.25;
     localparam real LSB_A = TCK / 64.0;
     localparam real T_LIMIT = 1400.0;
+    localparam int REFRESH_PERIOD = 512;
+    localparam int REFRESH_CYCLES = 4;
+    localparam int REFRESH_LEAD = 3;
 
     logic       clk = 1'b0;
     logic       rst_n;
@@ -32,10 +35,21 @@ module bustac_ctrl_tb;
     real t_last_clock = 0.0;
     int  short_pulses = 0;
 
+    real t_reset = 0.0;
+    real t_rearm = 0.0;
+    real t_sample = 0.0;
+    bit  fall_range = 0;
+
     always @(posedge ramp_on) t_rise = $realtime;
-    always @(negedge ramp_on) t_fall = $realtime;
+    always @(negedge ramp_on) begin
+        t_fall = $realtime;
+        fall_range = range_q;
+    end
     always @(negedge smp) t_hold = $realtime;
+    always @(posedge smp) t_sample = $realtime;
     always @(posedge rd) t_rundown = $realtime;
+    always @(posedge rst_tac) t_reset = $realtime;
+    always @(negedge rst_tac) t_rearm = $realtime;
 
     always @(posedge clk_cmp) begin
         if (t_first_clock < t_rundown) t_first_clock = $realtime;
@@ -82,9 +96,10 @@ module bustac_ctrl_tb;
                         {ramp_on, rst_tac, smp, rd, clk_cmp, range_q, code, valid, busy}));
     endtask
 
+    // armed, and far enough from the next refresh for a hit in the next few cycles
     task automatic wait_armed();
         int cycles = 0;
-        while ((busy || rst_tac) && cycles < 3000) begin
+        while ((busy || rst_tac || $realtime - t_rearm > (REFRESH_PERIOD - 12) * TCK) && cycles < 3000) begin
             @(posedge clk);
             cycles++;
         end
@@ -138,10 +153,119 @@ module bustac_ctrl_tb;
         end
     endtask
 
+    // a negative delay would wrap, so a time already passed returns at once
+    task automatic wait_until(input real t);
+        if (t > $realtime) #(t - $realtime);
+    endtask
+
+    function automatic bit near(input real value, input real target);
+        return value > target - 0.01 && value < target + 0.01;
+    endfunction
+
+    // clk edges since the last stop edge, modulo the stop period (2 in range A, 4 in range B)
+    function automatic int stop_phase(input real t);
+        int period = range_q ? 4 : 2;
+        return $rtoi($floor((t - t_fall) / TCK + 0.5)) % period;
+    endfunction
+
+    function automatic int arm_phase();
+        return range_q ? 2 : 1;
+    endfunction
+
+    task automatic check_code(input string label);
+        real t_min, lsb, ramp;
+        int expected;
+        t_min = range_q ? 2.0 * TCK : TCK;
+        lsb = range_q ? 2.0 * LSB_A : LSB_A;
+        ramp = t_fall - t_rise;
+        expected = $floor((ramp - t_min) / lsb) + 16;
+        check(valid && code >= expected - 1 && code <= expected + 1,
+              $sformatf("%s: code %0d valid %0d for a %0.3f ns ramp, expected %0d",
+                        label, code, valid, ramp, expected));
+    endtask
+
+    // conversions until the next refresh falls on the wanted stop phase
+    task automatic align_refresh(input int target);
+        logic [7:0] result;
+        logic result_valid;
+        real ramp_ns, time_ns;
+        int tries = 0;
+        wait_armed();
+        while ((fall_range != range_q || stop_phase(t_rearm) != target) && tries < 24) begin
+            convert(0.3 + 0.41 * tries, result, result_valid, ramp_ns, time_ns);
+            wait_armed();
+            tries++;
+        end
+        check(fall_range == range_q && stop_phase(t_rearm) == target,
+              $sformatf("refresh aligned to stop phase %0d (range_q %0d)", target, range_q));
+    endtask
+
+    // one hit at an offset from a clk edge counted from the refresh start, in a fresh idle period
+    task automatic refresh_hit(input int cycle, input real offset, input string label);
+        real t_start, t_hit, t_rise_before;
+        string where;
+        bit early, late;
+        t_start = t_rearm + REFRESH_PERIOD * TCK;
+        t_hit = t_start + cycle * TCK + offset;
+        early = cycle < -REFRESH_LEAD;
+        late = cycle >= REFRESH_CYCLES;
+        where = $sformatf("%s, hit %0.2f ns from the refresh start (stop phase %0d, range_q %0d)",
+                          label, t_hit - t_start, stop_phase(t_start), range_q);
+        t_rise_before = t_rise;
+        wait_until(t_hit);
+        hit = 1'b1;
+        #0.1;
+        if (late) begin
+            check(near(t_reset, t_start) && near(t_rearm, t_start + REFRESH_CYCLES * TCK),
+                  {where, ": refresh before the hit"});
+            check(ramp_on, {where, ": hit taken after re-arm"});
+        end else if (!early) begin
+            check(busy && !ramp_on, {where, ": hit refused"});
+        end
+        #1.9 hit = 1'b0;
+
+        if (early || late) begin
+            wait (rst_tac);
+            #0.1;
+            check(near(t_rise, t_hit), {where, ": ramp_on rises with the hit"});
+            check(t_reset > t_fall + 7.0 * TCK - 0.01, {where, ": no refresh during the conversion"});
+            check(near(t_hold - t_fall, 4.0 * TCK), {where, ": smp falls at c4"});
+            check_code(where);
+        end else begin
+            wait_until(t_start + (REFRESH_CYCLES + 1) * TCK);
+            check(t_rise == t_rise_before, {where, ": no ramp"});
+            check(near(t_reset, t_start) && near(t_hold, t_start), {where, ": refresh starts on time"});
+            check(near(t_rearm, t_start + REFRESH_CYCLES * TCK) && near(t_sample, t_rearm) && !rst_tac && smp,
+                  {where, ": re-armed after the refresh"});
+        end
+    endtask
+
+    // every offset in each clk cycle around the refresh, at every stop phase of the range
+    task automatic refresh_sweep();
+        real offsets[5] = '{0.3, 1.5, 3.0, 4.5, 5.9};
+        int last_arm;
+        for (int phase = 0; phase < (range_q ? 4 : 2); phase++) begin
+            for (int cycle = -REFRESH_LEAD - 3; cycle <= REFRESH_CYCLES; cycle++) begin
+                foreach (offsets[i]) begin
+                    align_refresh(phase);
+                    refresh_hit(cycle, offsets[i], "refresh sweep");
+                end
+            end
+
+            // 3 ns after the last arm edge (clk80 or clk40 falling) ahead of the lead
+            align_refresh(phase);
+            last_arm = -REFRESH_LEAD - 1;
+            while ((phase + last_arm + 8) % (range_q ? 4 : 2) != arm_phase()) last_arm--;
+            refresh_hit(last_arm, 3.0, "hit 3 ns after the last arm edge");
+        end
+    endtask
+
     logic [7:0] result;
     logic result_valid;
     real ramp_ns, time_ns;
     real t_release;
+    real t_armed;
+    real t_previous;
 
     initial begin
         // reset
@@ -258,6 +382,62 @@ module bustac_ctrl_tb;
         check(range_q && !busy, "armed in range B without blanking");
         sweep(5);
 
+        // refreshes in range B, then in range A
+        refresh_sweep();
+        range_b = 1'b0;
+        wait_armed();
+        check(!range_q && !busy, "armed in range A after the blanking");
+        refresh_sweep();
+
+        // refresh period and length while idle
+        align_refresh(0);
+        t_armed = t_rearm;
+        wait_until(t_armed + (REFRESH_PERIOD - REFRESH_LEAD - 0.5) * TCK);
+        check(!busy && !rst_tac && smp, "idle and armed until hit_en falls");
+        #(TCK);
+        check(busy && !rst_tac && smp, "busy from hit_en falling to the refresh");
+        for (int i = 0; i < 3; i++) begin
+            t_previous = t_rearm;
+            wait (rst_tac);
+            check(near(t_reset - t_previous, REFRESH_PERIOD * TCK),
+                  $sformatf("refresh %0.2f ns after re-arm", t_reset - t_previous));
+            check(near(t_hold, t_reset), "smp falls with rst_tac");
+            #(TCK);
+            check(busy && rst_tac && !smp && !rd && !ramp_on && !clk_cmp, "outputs during a refresh");
+            wait (!rst_tac);
+            #0.1;
+            check(near(t_rearm - t_reset, REFRESH_CYCLES * TCK),
+                  $sformatf("refresh lasts %0.2f ns", t_rearm - t_reset));
+            check(near(t_sample, t_rearm), "smp rises at re-arm");
+            check(!busy, "busy low at re-arm");
+        end
+        check(t_last_clock < t_armed, "no clk_cmp during idle refreshes");
+
+        // a hit right after re-arm from a refresh
+        #0.2;
+        hit = 1'b1;
+        #2 hit = 1'b0;
+        wait (rst_tac);
+        #0.1;
+        check(near(t_rise, t_rearm + 0.3), "hit 0.3 ns after re-arm starts a ramp");
+        check_code("hit right after re-arm");
+
+        // reset during a refresh
+        wait_armed();
+        t_armed = t_rearm;
+        wait_until(t_armed + (REFRESH_PERIOD + 1.5) * TCK);
+        check(rst_tac && !smp, "in a refresh before the reset");
+        rst_n = 1'b0;
+        #1;
+        check_known("reset during a refresh");
+        check(rst_tac && !ramp_on && !rd && !clk_cmp, "reset holds the integrator in reset");
+        #20 rst_n = 1'b1;
+        repeat (3) @(posedge clk);
+        check_known("after a reset during a refresh");
+        wait_armed();
+        check(!busy && smp && !rst_tac, "armed after a reset during a refresh");
+        sweep(3);
+
         check(short_pulses == 0, $sformatf("%0d short clk_cmp pulses", short_pulses));
 
         $display("reset_unknowns = %0d", unknowns);
@@ -267,7 +447,7 @@ module bustac_ctrl_tb;
     end
 
     initial begin
-        #2000000;
+        #10000000;
         $display("%0d passed, %0d failed", passed, failed + 1);
         $fatal(1, "bustac_ctrl_tb timed out");
     end
