@@ -58,8 +58,13 @@ listed after the first table.
    * - R6
      - serious
      - A refresh could raise rst_tac during a ramp that the logic had not yet seen.
-     - hit_en falls three cycles before a refresh, and the refresh is skipped after a hit.
-     - Not built yet: the refresh is not in the logic (listed in signoff/pending).
+     - hit_en falls three cycles before a refresh, a two-flop copy of the hit flop on clk is read
+       before rst_tac rises, and the refresh is skipped after a hit.
+     - The refresh sweep of the logic testbench (hits at five offsets in every clk cycle from six
+       cycles before to four cycles after a refresh start, at every stop phase of both ranges),
+       its hit 3 ns after the last clk80 or clk40 fall ahead of the refresh, and the cases of the
+       refresh period, a hit right after re-arm and a reset during a refresh. Every hit is either
+       refused or converted with its right code, and no refresh falls inside a conversion.
    * - R7
      - serious
      - A range change could not settle in 64 cycles and could switch the stop clock mid-ramp.
