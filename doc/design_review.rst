@@ -70,7 +70,9 @@ listed after the first table.
      - A range change could not settle in 64 cycles and could switch the stop clock mid-ramp.
      - Every unit keeps its density, range B turns 8 of 16 units off through vbp_hi, range_b is
        latched at re-arm, and hits are refused for 1024 cycles after a change.
-     - bias_op settle_us (0.58 us at tt against 6.4 us). The blanking is not built yet (pending).
+     - bias_op settle_us (0.58 us at tt against 6.4 us), and the range cases of the logic
+       testbench (hits refused while range_b differs from range_q and for 1024 cycles after a
+       change).
    * - R8
      - serious
      - A negative comparator offset wrapped codes near Tmin to 255 and 254 with valid high.
