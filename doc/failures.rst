@@ -334,3 +334,10 @@ Cheaper steps stopped single samples
    testbench gave its figure, but signoff fails a run whose log holds a stopped transient, and the
    two methods leave the restores 3 to 4 ns apart, so mixing them within one bin width is wrong
    (97.02 ps against 97.56 ps). bin_a and bin_b keep gear with steps of up to 0.3 ns.
+
+Range fault lost in the redraw
+   The range polarity fault was rewritten for the wired bias sheet, and the first rewrite swapped
+   the range lines of the two switch gates but not of the pull-up MOFF. In range B the pull-up then
+   fought the closed switch, pulled vbp up and stopped every source, so bin_b found no crossing,
+   an error and not a miss, and the faults check failed in the clean-clone run. The patch now swaps
+   all three gates, and the faulty bias netlist equals the one before the redraw, device for device.
