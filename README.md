@@ -38,7 +38,7 @@ specification's, from signoff/bustac.limits.toml, and the project's own, from
 signoff/bustac.toml and signoff/core.toml. A row listed in signoff/pending is still open.
 
 <!-- results: written by make results, do not edit -->
-Written from the values.csv of signoff/bustac.toml and signoff/core.toml in the clean-clone `.ci/run` of commit 83cc5dd (2026-12-20, 8 cores, empty HOME); the values.csv files beside this one are signoff's own, copied by `make results`.
+Written from the values.csv of signoff/bustac.toml and signoff/core.toml in the clean-clone `.ci/run` of commit 4f4ce94 (2026-12-20, 8 cores, empty HOME); the values.csv files beside this one are signoff's own, copied by `make results`.
 
 | row | limit | tt | ss_cold | ff_hot | source | state |
 |---|---|---|---|---|---|---|
@@ -59,8 +59,8 @@ Written from the values.csv of signoff/bustac.toml and signoff/core.toml in the 
 | logic_bench | at most 0 | not run | not judged | not judged | none | not run, listed as pending |
 | logic_reset | at most 0 | 0 | not judged | not judged | RTL | met |
 | logic_route | at most 0 | 0 | not judged | not judged | routed logic, worse of the kit's slow and fast corners | met |
-| logic_setup_slack | at least 0 ns | 0.1759 | not judged | not judged | routed logic, worse of the kit's slow and fast corners | met |
-| logic_hold_slack | at least 0 ns | 0.0797 | not judged | not judged | routed logic, worse of the kit's slow and fast corners | met |
+| logic_setup_slack | at least 0 ns | 0.1553 | not judged | not judged | routed logic, worse of the kit's slow and fast corners | met |
+| logic_hold_slack | at least 0 ns | 0.0639 | not judged | not judged | routed logic, worse of the kit's slow and fast corners | met |
 | source_headroom | at least 50 mV | 79.71 | 68.32 | 89.93 | schematic | met |
 | boost_stability | at least 60 deg | 70.95 | 70.71 | 70.57 | schematic | met |
 | startup_time | at most 10 us | 4.264 | 3.673 | 4.293 | schematic | met |
@@ -113,21 +113,22 @@ unconnected.
 ## Simulation time
 
 Every figure here is from the clean-clone `.ci/run` that the results table names, on 8 cores,
-with the extracted core. The whole run took 18.5 minutes, 15.2 of them in the spec check of
-signoff/bustac.toml, and 108 minutes of CPU time (user plus system), against the 30 minutes and
-150 minutes aimed at. By its CPU time it would take about 55 minutes on a 2-core machine. The times are wall
-minutes of each run while 8 ran at once, and the simulated times are the decks' own stop times.
+with the extracted core. The whole run took 19.8 minutes, 16.2 of them in the spec check of
+signoff/bustac.toml, and 116 minutes of CPU time (user plus system), against the 30 minutes and
+150 minutes aimed at. By its CPU time it would take about an hour on a 2-core machine. The times
+are wall minutes of each run while 8 ran at once, and the simulated times are the decks' own stop
+times.
 
 | testbench | runs in CI | simulated us a run | minutes a run | minutes per simulated us | budget (min/us) | minutes in all |
 |---|---|---|---|---|---|---|
-| conversion | 3 corners | 3.45 | 5.2 to 5.3 | 1.5 | 2 | 15.8 |
-| conversion_b | 3 corners | 2.39 | 2.4 to 2.7 | 1.0 to 1.1 | 1.5 | 7.7 |
-| vref_memory | ss_cold | 3.45 | 3.6 | 1.05 | 1.5 | 3.6 |
-| bin_a | 3 corners x 10 samples | 2.07 | 1.5 to 2.0 | 0.7 to 1.0 | 1.2 | 54.0 |
-| bin_b | 3 corners | 2.10 | 1.5 to 1.7 | 0.7 to 0.8 | 1.2 | 4.9 |
-| ramp_linearity | 3 corners | 16 ramps and a rundown | 2.0 to 2.1 | | | 6.2 |
-| headroom | 3 corners | 2 ramps and a rundown | 1.1 to 1.2 | | | 3.4 |
-| boost_loop, noise, startup, tac_loop | 3 corners each | ac, .noise, 30 us | 0.1 to 0.3 | | | 1.9 |
+| conversion | 3 corners | 3.45 | 5.9 to 6.1 | 1.7 to 1.8 | 2 | 18.0 |
+| conversion_b | 3 corners | 2.39 | 2.8 to 3.0 | 1.2 to 1.25 | 1.5 | 8.6 |
+| vref_memory | ss_cold | 3.45 | 4.1 | 1.2 | 1.5 | 4.1 |
+| bin_a | 3 corners x 10 samples | 2.07 | 1.7 to 2.1 | 0.8 to 1.0 | 1.2 | 54.6 |
+| bin_b | 3 corners | 2.10 | 1.7 to 1.9 | 0.8 to 0.9 | 1.2 | 5.3 |
+| ramp_linearity | 3 corners | 16 ramps and a rundown | 2.3 to 2.5 | | | 7.2 |
+| headroom | 3 corners | 2 ramps and a rundown | 1.3 | | | 3.9 |
+| boost_loop, noise, startup, tac_loop | 3 corners each | ac, .noise, 30 us | 0.1 to 0.3 | | | 2.2 |
 | flow | once | OpenROAD, 2 threads | 1.7 | | | 1.7 |
 
 The whole-circuit testbenches run the logic through XSPICE, for which ngspice lowers the
@@ -135,10 +136,10 @@ truncation tolerance to 1. conversion_b and vref_memory restore ngspice's defaul
 takes 41% fewer iterations. The conversion testbench takes 2, because larger tolerances leave
 every ramp about 0.8 LSB high, which moves absolute codes but not bin widths. bin_a and bin_b
 keep gear with steps of up to 0.3 ns, because cheaper steps each stopped one of the 30 mismatch
-samples. The conversion testbench at tt took 5.3 minutes in CI, above the 5 minutes a run aimed
+samples. The conversion testbench at tt took 6.1 minutes in CI, above the 5 minutes a run aimed
 at for a whole-circuit testbench, and 6.7 minutes alone on one core while two other simulations
 ran. The profile, the tolerance study and the options tried are in doc/simulation_time.rst. The
-range polarity fault reruns bin_b at the three corners (2.9 minutes), and signoff/core.toml (DRC,
+range polarity fault reruns bin_b at the three corners (3.1 minutes), and signoff/core.toml (DRC,
 LVS, extraction, core_gain and the layout fault) takes under a minute.
 
 ## Setting up
