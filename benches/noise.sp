@@ -180,8 +180,8 @@ destroy all
 let slow_ps = sqrt($slow_density^2 * $t_slow / 2) / $i_slow / 64 * 1e12
 set slow_ps = "$&slow_ps"
 
-* noise slower than the refresh interval (516 cycles, 3.2 us) is stored on cf at reset and cancels at the
-* decision, so the bands below start at f_low
+* noise slower than the refresh interval (516 cycles, 3.2 us) is stored on cf at reset and
+* cancels at the decision, so the bands below start at f_low
 let slope = $i_fast / $c_unit
 set slope = "$&slope"
 

@@ -18,7 +18,8 @@ vhit hit_source 0 pwl(0 0
 .control
 set num_threads=1
 * ngspice lowers trtol to 1 when XSPICE devices are present; its default of 7 takes 41% fewer
-* iterations, and the offset that it leaves on every ramp cancels in the shift (Simulation time, Tolerance)
+* iterations, and the offset that it leaves on every ramp cancels in the shift to about 0.03 LSB
+* (0.16 LSB at ss_cold with trtol 1, 0.19 LSB with 7; Simulation time, Tolerance)
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames

@@ -293,7 +293,8 @@ corner by the CI run that the README's results table names.
        extracted core has no device to probe. The cascodes then showed 10 mV at ss_cold, because
        vbpc followed a resistor drop and not the sources' Vdsat. vbpc now comes from a unit-source
        replica in triode under four replica cascodes: the sources keep 80, 68 and 90 mV and the
-       cascodes at least 101 mV at tt, ss_cold and ff_hot.
+       cascodes at least 101 mV at tt, ss_cold and ff_hot (schematic leaves, clean-clone run of
+       4f4ce94).
      - headroom (row source_headroom, at least 50 mV at every corner).
    * - A CF reset draws CF times the last ramp's amplitude from vref, so a conversion could
        depend on the one before it.

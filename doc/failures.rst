@@ -341,3 +341,8 @@ Range fault lost in the redraw
    fought the closed switch, pulled vbp up and stopped every source, so bin_b found no crossing,
    an error and not a miss, and the faults check failed in the clean-clone run. The patch now swaps
    all three gates, and the faulty bias netlist equals the one before the redraw, device for device.
+
+Results label run as a command
+   make results wrote its run label inside double quotes in the recipe, so a label naming
+   `.ci/run` in backquotes started CI in the working tree. The label now reaches the recipe
+   through the environment and is printed with printf.

@@ -5,8 +5,11 @@ A whole-circuit testbench spends about 90% of its time in the matrix load, where
 evaluates the PSP models of every transistor at every Newton iteration. The cost of a testbench
 therefore follows the number of Newton iterations, that is its time points, and the linear solver
 hardly matters. The figures below are from runs of the extracted core at tt, ngspice 45 on one
-thread, made by hand from the decks that `signoff sim` wrote, with `rusage all` after the
-transient or a count of the written time points.
+thread, made by hand on 2026-12-20 from the decks that `signoff sim` wrote at commits 227b02a
+(profile and options) and 5d53fa6 to 54627af (tolerance), all with the bias tree before its
+cascode bias was changed, with `rusage all` after the transient or a count of the written time
+points. The vref_memory shift at ss_cold was 0.16 LSB with trtol 1 (clean-clone run of dcab0a0)
+and 0.19 LSB with 7 (clean-clone run of 4f4ce94).
 
 Profile
 -------
