@@ -329,7 +329,7 @@ Review of the model plan
        of DNL and 0.72 LSB of INL from counting statistics alone (one seed), so inl_a would pass or
        fail on the seed rather than on the circuit.
      - Stratified arrivals, one uniform draw inside each of 65,536 equal slots of the window, with
-       a fixed seed.
+       a fixed seed. The model bench that will draw them is not built yet (listed as model).
      - tests/test_linearity.py: test_stratified_arrivals_leave_a_low_floor (an ideal quantiser
        reads -0.0039 LSB of DNL and -0.0024 LSB of INL, under 0.05 LSB) and
        test_independent_arrivals_leave_a_counting_floor (0.169 and -0.716 LSB from the same seed).
