@@ -3,10 +3,11 @@
 module bustac_ctrl (
     input  logic       clk,
     input  logic       rst_n,
-    input  logic       hit,
     input  logic       range_b,
+    input  logic       hit_q,
     input  logic       cmp_out,
-    output logic       ramp_on,
+    output logic       hit_clear_n,
+    output logic       stop_en,
     output logic       rst_tac,
     output logic       smp,
     output logic       rd,
@@ -25,35 +26,37 @@ module bustac_ctrl (
     localparam int REFRESH_PERIOD = 512;
     localparam int REFRESH_CYCLES = 4;
     localparam int REFRESH_LEAD = 3;
+    // busy rises one range B arm period before hits are refused, so that a hit seen with busy low is armed
+    localparam int REFRESH_DUE = REFRESH_PERIOD - REFRESH_CYCLES - REFRESH_LEAD;
+    localparam int REFRESH_BUSY = REFRESH_DUE - 4;
 
     typedef enum logic [1:0] {
         ARMED,
         CONVERT,
-        RESET
+        RESET,
+        REFUSE
     } state_t;
 
-    state_t     state;
-    logic [1:0] phase;
-    logic       hit_q;
-    logic       hit_en;
-    logic       hit_clear_n;
-    logic       armed;
-    logic       stop_n;
-    logic [8:0] tick;
-    logic [4:0] reset_count;
-    logic       cmp_q;
-    logic       gate_en;
-    logic       gate_latch;
-    logic       arm_edge;
-    logic       stop_edge;
-    logic [8:0] count;
-    logic [1:0] range_sync;
-    logic       range_latched;
+    state_t      state;
+    logic [1:0]  phase;
+    logic        arm_edge;
+    logic        decide_edge;
+    logic        stop_edge;
+    logic        armed;
+    logic        stop_late;
+    logic [8:0]  tick;
+    logic [4:0]  reset_count;
+    logic        cmp_q;
+    logic        gate_en;
+    logic        gate_latch;
+    logic [8:0]  count;
+    logic [1:0]  range_sync;
+    logic        range_latched;
+    logic        range_pending;
     logic [10:0] blank;
-    logic [8:0] idle;
-    logic [1:0] hit_sync;
-    logic       range_pending;
-    logic       accept;
+    logic [8:0]  idle;
+    logic        refresh_due;
+    logic        refresh_near;
 
     // clk80 is phase[0] and clk40 is phase[1]
     always_ff @(posedge clk or negedge rst_n) begin
@@ -62,8 +65,10 @@ module bustac_ctrl (
     end
 
     // arm on the clk80 (clk40) falling edge, stop on the next rising edge
-    assign arm_edge  = range_q ? (phase == 2'd3) : phase[0];
-    assign stop_edge = range_q ? (phase == 2'd1) : !phase[0];
+    assign arm_edge    = range_q ? (phase == 2'd3) : phase[0];
+    assign stop_edge   = range_q ? (phase == 2'd1) : !phase[0];
+    // the arm flop has resolved by the edge after the arm edge
+    assign decide_edge = range_q ? (phase == 2'd0) : !phase[0];
 
     // range_b is asynchronous to clk; the synchroniser runs through reset so that no change is seen at release
     always_ff @(posedge clk) range_sync <= {range_sync[0], range_b};
@@ -74,43 +79,17 @@ module bustac_ctrl (
     end
 
     assign range_q = rst_n ? range_latched : range_b;
-
-    // a hit is refused from the moment the range request differs until the bias has settled
     assign range_pending = range_sync[1] != range_q;
-    assign accept = hit_en && !range_pending && blank == 11'd0;
 
-    // hit flop, clocked by the hit itself
-    always_ff @(posedge hit or negedge hit_clear_n) begin
-        if (!hit_clear_n) hit_q <= 1'b0;
-        else if (accept) hit_q <= 1'b1;
-    end
+    assign refresh_due  = idle >= 9'(REFRESH_DUE);
+    assign refresh_near = idle >= 9'(REFRESH_BUSY);
 
-    // hit_q is set asynchronously to clk, so the refresh decision reads it through two flops
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) hit_sync <= 2'b00;
-        else hit_sync <= {hit_sync[0], hit_q};
-    end
-
-    // both edges pass one flop and the same two-input gate, with no inverter on either path
-    assign ramp_on = hit_q & stop_n;
-
-    // stop selection
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            armed  <= 1'b0;
-            stop_n <= 1'b1;
-        end else if (state == ARMED) begin
-            if (arm_edge) armed <= hit_q;
-            if (armed && stop_edge) stop_n <= 1'b0;
-        end else if (state == RESET && reset_count == RESET_CYCLES - 1) begin
-            armed  <= 1'b0;
-            stop_n <= 1'b1;
-        end
-    end
+    // hit_q comes from the hit flop in the analog macro, so the arm flop is its only synchroniser;
+    // in range A its output is stop_en itself, which the stop flop samples one clk period later
+    assign stop_en = range_q ? stop_late : armed;
 
     assign count = tick - 9'd6;
 
-    // sequence and rundown count
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state       <= RESET;
@@ -121,7 +100,8 @@ module bustac_ctrl (
             rd          <= 1'b0;
             rst_tac     <= 1'b1;
             gate_en     <= 1'b0;
-            hit_en      <= 1'b0;
+            armed       <= 1'b0;
+            stop_late   <= 1'b0;
             hit_clear_n <= 1'b0;
             blank       <= 11'd0;
             idle        <= 9'd0;
@@ -137,33 +117,30 @@ module bustac_ctrl (
                 ARMED: begin
                     if (idle != 9'(REFRESH_PERIOD - 1)) idle <= idle + 9'd1;
 
-                    // hits are refused ahead of the refresh, so that a taken hit has reached hit_sync[1]
-                    // by the time rst_tac would rise
-                    if (idle == 9'(REFRESH_PERIOD - REFRESH_LEAD - 1)) hit_en <= 1'b0;
+                    if (!hit_clear_n && blank == 11'd0 && !range_pending && !refresh_near) hit_clear_n <= 1'b1;
 
-                    // a range change while idle starts a refresh at once, which latches it
-                    if (range_pending && !hit_q) begin
-                        state       <= RESET;
+                    if (arm_edge) armed <= hit_q;
+                    if (range_q && decide_edge && armed) stop_late <= 1'b1;
+
+                    if (armed && stop_edge) begin
+                        state <= CONVERT;
+                        tick  <= 9'd0;
+                        valid <= 1'b0;
+                    end else if (decide_edge && !armed && (refresh_due || range_pending)) begin
+                        // a hit taken after the arm edge is cleared here, with busy already high
+                        state       <= REFUSE;
                         reset_count <= 5'd0;
-                        smp         <= 1'b0;
-                        rst_tac     <= 1'b1;
-                        hit_en      <= 1'b0;
                         hit_clear_n <= 1'b0;
-                    end else if (armed && stop_edge) begin
-                        state  <= CONVERT;
-                        tick   <= 9'd0;
-                        hit_en <= 1'b0;
-                        valid  <= 1'b0;
-                    end else if (arm_edge && hit_q) begin
-                        hit_en <= 1'b0;
-                        valid  <= 1'b0;
-                    end else if (idle == 9'(REFRESH_PERIOD - 1) && !hit_sync[1]) begin
-                        // the refresh runs the last cycles of a reset, so it re-arms and latches the range as one
+                    end
+                end
+                REFUSE: begin
+                    // the refresh runs the last cycles of a reset, so it re-arms and latches the range as one
+                    reset_count <= reset_count + 5'd1;
+                    if (reset_count == 5'(REFRESH_LEAD - 1)) begin
                         state       <= RESET;
                         reset_count <= 5'(RESET_CYCLES - REFRESH_CYCLES);
                         smp         <= 1'b0;
                         rst_tac     <= 1'b1;
-                        hit_clear_n <= 1'b0;
                     end
                 end
                 CONVERT: begin
@@ -193,13 +170,18 @@ module bustac_ctrl (
                 end
                 RESET: begin
                     reset_count <= reset_count + 5'd1;
-                    if (reset_count == RESET_CYCLES - 1) begin
-                        state       <= ARMED;
-                        rst_tac     <= 1'b0;
-                        smp         <= 1'b1;
-                        hit_en      <= 1'b1;
-                        hit_clear_n <= 1'b1;
-                        idle        <= 9'd0;
+
+                    // stop_en holds ramp_on low until the hit flop is clear, and falls well before hit_clear_n rises
+                    if (reset_count == 5'd2) begin
+                        armed     <= 1'b0;
+                        stop_late <= 1'b0;
+                    end
+
+                    if (reset_count == 5'(RESET_CYCLES - 1)) begin
+                        state   <= ARMED;
+                        rst_tac <= 1'b0;
+                        smp     <= 1'b1;
+                        idle    <= 9'd0;
                         if (range_pending) blank <= 11'(BLANK_CYCLES - 1);
                     end
                 end
@@ -215,6 +197,6 @@ module bustac_ctrl (
 
     assign clk_cmp = clk & gate_latch;
 
-    assign busy = !hit_en || hit_q || state != ARMED || range_pending || blank != 11'd0;
+    assign busy = !hit_clear_n || hit_q || armed || state != ARMED || range_pending || blank != 11'd0 || refresh_near;
 
 endmodule
