@@ -11,7 +11,7 @@ BENCHES := conversion conversion_b vref_memory bin_a bin_b ramp_linearity noise 
 BLOCK_BENCHES := bias_op tac_ramp ramp_source_op sampler_hold comparator ctrl_cosim
 
 .PHONY: all netlists core layout picture rtl conversion conversion_b_mismatch test test-python test-rtl signoff \
-	results readme $(BENCHES:%=bench-%) $(BLOCK_BENCHES:%=bench-%) crossed comparator-offset flow
+	results readme datasheet $(BENCHES:%=bench-%) $(BLOCK_BENCHES:%=bench-%) crossed comparator-offset flow
 all: netlists core layout rtl
 
 netlists: $(NETLISTS)
@@ -128,13 +128,26 @@ test: test-python test-rtl signoff
 RESULTS_RUN ?= build/signoff
 RESULTS_CONFIGS := signoff/bustac.toml signoff/core.toml
 
+RESULTS_SPEC := $(RESULTS_RUN)/bustac/spec
+DATASHEET_CORNERS := tt ss_cold ff_hot
+
 results:
 	@test -n "$$RUN_LABEL" || { echo "name the run: make results RUN_LABEL='...'"; exit 1; }
 	@mkdir -p doc/results
 	for config in $(RESULTS_CONFIGS); do name=$$(basename $$config .toml); \
 	  cp $(RESULTS_RUN)/$$name/spec/values.csv doc/results/$$name.values.csv || exit 1; done
+	for corner in $(DATASHEET_CORNERS); do mkdir -p doc/results/model/$$corner; \
+	  cp $(RESULTS_SPEC)/model/$$corner/histogram_a.txt $(RESULTS_SPEC)/model/$$corner/histogram_b.txt \
+	    $(RESULTS_SPEC)/model/$$corner/parameters.txt doc/results/model/$$corner/ || exit 1; \
+	  cp $(RESULTS_SPEC)/noise/$$corner/run.log doc/results/noise_$$corner.log || exit 1; done
+	cp $(RESULTS_SPEC)/conversion/tt/post.log doc/results/conversion_tt.log
+	cp $(RESULTS_SPEC)/conversion_b/tt/post.log doc/results/conversion_b_tt.log
 	printf "%s\n" "$$RUN_LABEL" > doc/results/run.txt
-	$(MAKE) readme
+	$(MAKE) readme datasheet
+
+# the datasheet's characteristics table and plots, from the run copied into doc/results
+datasheet:
+	python3 -m bustac.datasheet --data doc/results --config $(RESULTS_CONFIGS) --out doc/datasheet
 
 readme:
 	python3 -m bustac.results --values $(RESULTS_CONFIGS:signoff/%.toml=doc/results/%.values.csv) \

@@ -11,6 +11,7 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 BEGIN = "<!-- results: written by make results, do not edit -->"
 END = "<!-- end of results -->"
 SOURCES = {"schematic": "schematic", "layout": "extracted", "configured": "configured"}
+MODEL = "model, fitted to block runs at the same corner"
 DRAWN = re.compile(r"^x\S*\s.*\s(bustac|core)\s*$", re.I | re.M)
 
 
@@ -53,6 +54,8 @@ def bench_sources(configs):
             if "deck" in bench:
                 drawn = DRAWN.search(deck_text(bench["deck"]))
                 sources[bench["name"]] = "extracted core" if drawn else "schematic"
+            elif bench["name"] == "model":
+                sources[bench["name"]] = MODEL
             elif bench["name"] == "flow":
                 sources[bench["name"]] = "routed logic, worse of the kit's slow and fast corners"
             elif "no_corners" in bench:
@@ -137,6 +140,8 @@ def table(rows, values, pending, label, bench_source=None):
         bench = str(row.get("figure", "")).split(".")[0]
         if not netlists:
             sources = ["none"]
+        elif (bench_source or {}).get(bench) == MODEL:
+            sources = [MODEL]
         elif "extracted" in netlists:
             sources = ["extracted"]
         else:

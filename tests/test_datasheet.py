@@ -1,0 +1,67 @@
+import pytest
+
+from bustac import datasheet, results
+
+ROWS = {name: {"name": name, "figure": f"bench.{name}", "unit": "ps"} for name, _, _ in datasheet.PARAMETERS}
+ROWS["tac_stability"] = {"name": "tac_stability", "figure": "tac_loop.phase_margin_deg", "unit": "deg"}
+ROWS["analog_power"] = {"name": "analog_power", "figure": "conversion.power_uw", "unit": "uW", "corners": ["tt"]}
+ROWS["dnl_a"] = {"name": "dnl_a", "figure": "model.dnl_a_lsb", "unit": "LSB"}
+
+
+def known_values():
+    with open("tests/cases/results_values.csv") as stream:
+        values = results.read_values(stream.read())
+    values["analog_power"] = {"tt": [(96.9, "extracted", False)], "ff_hot": [(120.0, "extracted", False)]}
+    values["dnl_a"] = {corner: [(value, "extracted", False)] for corner, value in
+                       (("tt", 0.02), ("ss_cold", -0.05), ("ff_hot", 0.03))}
+    return values
+
+
+def table_row(text, parameter):
+    lines = text.splitlines()
+    start = lines.index(f"   * - {parameter}")
+    return [line.split("- ", 1)[1] if "- " in line else "" for line in lines[start:start + 7]]
+
+
+def test_min_typ_max_over_corners_and_samples():
+    text = datasheet.characteristics(ROWS, known_values(), {"model": results.MODEL}, "run x")
+    width = table_row(text, "Bin width, range A")
+    assert width[2:7] == ["97.2", "97.9", "105.9", "ps", "extracted core"]
+    margin = table_row(text, "Integrator loop phase margin")
+    assert margin[2:5] == ["59", "80.4", "80.4"]
+
+
+def test_single_corner_row_names_its_corner():
+    power = table_row(datasheet.characteristics(ROWS, known_values(), {}, "run x"), "Analog supply power")
+    assert power[1].endswith("tt only") and power[2] == "" and power[3] == "96.9" and power[4] == ""
+
+
+def test_model_rows_name_the_model():
+    dnl = table_row(datasheet.characteristics(ROWS, known_values(), {"model": results.MODEL}, "run x"), "DNL, range A")
+    assert dnl[2:7] == ["-0.05", "0.02", "0.03", "LSB", "model"]
+
+
+def test_missing_row_fails():
+    rows = dict(ROWS)
+    del rows["bin_width_b"]
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.characteristics(rows, known_values(), {}, "run x")
+
+
+def test_transfer_edges_follow_the_code_density():
+    codes, edges = datasheet.transfer({16: 2, 17: 1, 18: 1, 255: 5}, 16, 18, "a")
+    lsb = 6.25 / 64
+    assert codes == [16, 17, 18]
+    assert edges == pytest.approx([6.25, 6.25 + 1.5 * lsb, 6.25 + 2.25 * lsb, 6.25 + 3 * lsb])
+    _, edges_b = datasheet.transfer({16: 1, 17: 3}, 16, 17, "b")
+    assert edges_b == pytest.approx([12.5, 12.5 + 0.5 * 6.25 / 32, 12.5 + 2 * 6.25 / 32])
+
+
+def test_empty_range_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.transfer({200: 3}, 16, 18, "a")
+
+
+def test_figures_from_a_log():
+    found = datasheet.read_figures("fast_ps = 14.2\nnote: text = words\njitter_ps = 40.1\n")
+    assert found == {"fast_ps": 14.2, "jitter_ps": 40.1}
