@@ -67,7 +67,7 @@ build/rtl/bustac_ctrl.vvp: rtl/bustac_ctrl.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
-build/rtl/bustac_ctrl_tb.vvp: rtl/bustac_ctrl.sv tests/rtl/bustac_ctrl_tb.sv
+build/rtl/bustac_ctrl_tb.vvp: rtl/bustac_ctrl.sv model/bustac_model.sv tests/rtl/bustac_ctrl_tb.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
 
