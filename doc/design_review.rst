@@ -100,8 +100,9 @@ listed after the first table.
      - serious
      - A count reserve of 5.4 counts held neither a 3 sigma comparator offset nor the latency.
      - Offset sigma 1.5 mV, total gain error 4%, N at most 205 against 211 allowed.
-     - conversion_time_b: 1276, 1282 and 1269 ns. The logic stops a count at 211, so a saturated
-       conversion also ends within 1.4 us. The comparator's offset sigma is 2.1 mV, above the
+     - conversion_time_b: 1276, 1282 and 1269 ns. The logic ends a count at 210, so a conversion
+       without a decision also ends within 1.4 us after the longest range B ramp (the saturation
+       cases of the logic testbench). The comparator's offset sigma is 2.1 mV, above the
        1.5 mV budget. The 10-sample mismatch run of conversion_b is not recorded yet (pending).
    * - R13
      - serious

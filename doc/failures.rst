@@ -218,6 +218,17 @@ Codes low on the extracted core
    the intercept to 1.8 LSB at ss_cold on the extracted core (two-ramp runs of ramp_linearity's
    deck).
 
+Control logic
+-------------
+
+From the logic testbench around the real-number model.
+
+Saturated range B conversion over 1.4 us
+   A conversion whose comparator never fired counted on to 212, one count past the last valid
+   one, so after a range B ramp of 37.95 ns it ended 1406.7 ns after the hit. The count now ends
+   at 210 whether or not a decision came, which leaves 6.25 ns for the hit delay after the longest
+   range B ramp.
+
 Testbenches
 -----------
 

@@ -19,8 +19,9 @@ module bustac_ctrl (
 );
 
     localparam int N0 = 49;
-    // the longest count that still ends a conversion within 1.4 us
-    localparam int N_MAX = 211;
+    // the longest count that still ends a conversion within 1.4 us after a range B ramp of 37.5 ns plus the
+    // hit delay; a conversion with no decision ends at this count too
+    localparam int N_MAX = 210;
     localparam int RESET_CYCLES = 16;
     localparam int BLANK_CYCLES = 1024;
     localparam int REFRESH_PERIOD = 512;
@@ -152,7 +153,7 @@ module bustac_ctrl (
                     end
 
                     // cmp_q holds the evaluation two edges back, so the first one used is from c6
-                    if (tick >= 9'd7 && (cmp_q || count > N_MAX)) begin
+                    if (tick >= 9'd7 && (cmp_q || count >= N_MAX)) begin
                         state       <= RESET;
                         reset_count <= 5'd0;
                         rd          <= 1'b0;
