@@ -573,13 +573,16 @@ module bustac_ctrl_tb;
         check(rundowns == rundowns_before && ramps == ramps_before, {label, ": hits refused during the blanking"});
     endtask
 
-    task automatic range_change_idle(input bit target);
+    // the request changes 1 ns after a clk edge with the given clk80 and clk40 phase
+    task automatic range_change_idle(input bit target, input int phase);
         int rundowns_before;
         real t_latched;
         string label;
-        label = $sformatf("idle change to range %s", target ? "B" : "A");
+        label = $sformatf("idle change to range %s at phase %0d", target ? "B" : "A", phase);
         wait_armed();
-        off_edge();
+        @(posedge clk);
+        while (divider(edge_after($realtime)) != phase) @(posedge clk);
+        #1.0;
         range_b = target;
         repeat (3) @(posedge clk);
         #1.0;
@@ -734,13 +737,17 @@ module bustac_ctrl_tb;
         check(smp && !rst_tac && !rd && !busy && hit_clear_n && !stop_en && !macro.ramp_on, "armed after reset");
 
         range_cases("range A");
-        range_change_idle(1'b1);
+        for (int phase = 0; phase < 4; phase++) begin
+            range_change_idle(1'b1, phase);
+            range_change_idle(1'b0, phase);
+        end
+        range_change_idle(1'b1, 0);
         range_cases("range B");
         range_change_converting(1'b0);
         random_hits(20, "random hit after the change to A");
         range_change_converting(1'b1);
         random_hits(20, "random hit after the change to B");
-        range_change_idle(1'b0);
+        range_change_idle(1'b0, 1);
         random_hits(20, "random hit after the idle change to A");
 
         // a reset into range B settles there, with no blanking after the release
