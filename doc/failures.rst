@@ -229,6 +229,13 @@ Saturated range B conversion over 1.4 us
    at 210 whether or not a decision came, which leaves 6.25 ns for the hit delay after the longest
    range B ramp.
 
+Hit converted in the old range
+   The logic refused a range request at its refresh decision, which follows the arm edge, so a
+   hit that came with busy already high but before the arm edge was armed and converted in the
+   old range with valid high. Changed from range B to A 1 ns after a clk edge at clk40 phase 0 or
+   3, a hit three cycles later was converted in range B. A range request now refuses at the arm
+   edge itself, where armed is always low, so the hit flop is cleared before any hit is armed.
+
 Testbenches
 -----------
 

@@ -120,14 +120,16 @@ module bustac_ctrl (
 
                     if (!hit_clear_n && blank == 11'd0 && !range_pending && !refresh_near) hit_clear_n <= 1'b1;
 
-                    if (arm_edge) armed <= hit_q;
+                    // armed is always low at an arm edge here, since an armed hit meets its stop edge first.
+                    // A range request refuses at the arm edge, so no hit taken with busy high converts in the old range.
+                    if (arm_edge) armed <= hit_q && !range_pending;
                     if (range_q && decide_edge && armed) stop_late <= 1'b1;
 
                     if (armed && stop_edge) begin
                         state <= CONVERT;
                         tick  <= 9'd0;
                         valid <= 1'b0;
-                    end else if (decide_edge && !armed && (refresh_due || range_pending)) begin
+                    end else if (arm_edge && range_pending || decide_edge && !armed && refresh_due) begin
                         // a hit taken after the arm edge is cleared here, with busy already high
                         state       <= REFUSE;
                         reset_count <= 5'd0;
