@@ -44,6 +44,8 @@ module bustac_ctrl (
     logic        decide_edge;
     logic        stop_edge;
     logic        armed;
+    logic        arm_take;
+    logic        arm_keep;
     logic        stop_late;
     logic [8:0]  tick;
     logic [4:0]  reset_count;
@@ -89,6 +91,17 @@ module bustac_ctrl (
     // in range A its output is stop_en itself, which the stop flop samples one clk period later
     assign stop_en = range_q ? stop_late : armed;
 
+    // a range request refuses at the arm edge, so no hit taken with busy high converts in the old range
+    assign arm_take = state == ARMED && arm_edge && !range_pending;
+    // stop_en holds ramp_on low until the hit flop is clear, and falls well before hit_clear_n rises
+    assign arm_keep = !(state == RESET && reset_count == 5'd2);
+
+    // hit_q passes one AND-OR gate into the arm flop, because the delay there adds to the hit delay
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) armed <= 1'b0;
+        else armed <= hit_q && arm_take || armed && arm_keep;
+    end
+
     assign count = tick - 9'd6;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -101,7 +114,6 @@ module bustac_ctrl (
             rd          <= 1'b0;
             rst_tac     <= 1'b1;
             gate_en     <= 1'b0;
-            armed       <= 1'b0;
             stop_late   <= 1'b0;
             hit_clear_n <= 1'b0;
             blank       <= 11'd0;
@@ -120,9 +132,6 @@ module bustac_ctrl (
 
                     if (!hit_clear_n && blank == 11'd0 && !range_pending && !refresh_near) hit_clear_n <= 1'b1;
 
-                    // armed is always low at an arm edge here, since an armed hit meets its stop edge first.
-                    // A range request refuses at the arm edge, so no hit taken with busy high converts in the old range.
-                    if (arm_edge) armed <= hit_q && !range_pending;
                     if (range_q && decide_edge && armed) stop_late <= 1'b1;
 
                     if (armed && stop_edge) begin
@@ -174,11 +183,7 @@ module bustac_ctrl (
                 RESET: begin
                     reset_count <= reset_count + 5'd1;
 
-                    // stop_en holds ramp_on low until the hit flop is clear, and falls well before hit_clear_n rises
-                    if (reset_count == 5'd2) begin
-                        armed     <= 1'b0;
-                        stop_late <= 1'b0;
-                    end
+                    if (reset_count == 5'd2) stop_late <= 1'b0;
 
                     if (reset_count == 5'(RESET_CYCLES - 1)) begin
                         state   <= ARMED;
