@@ -6,10 +6,6 @@ set io_delay [expr {0.2 * $clk_period}]
 # clocks
 create_clock -name clk -period $clk_period [get_ports clk]
 
-# The hit pin clocks the hit flop, so it is given a clock of its own to time that flop and the
-# paths that leave it. Hits never come in step with clk, and the crossings are bounded below.
-create_clock -name hit -period $clk_period [get_ports hit]
-
 set_clock_uncertainty -setup 0.1 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 
@@ -28,7 +24,7 @@ source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 
 set inputs [get_ports {rst_n range_b cmp_out}]
-set outputs [get_ports {ramp_on rst_tac smp rd clk_cmp range_q code[*] valid busy}]
+set outputs [get_ports {hit_clear_n stop_en rst_tac smp rd clk_cmp range_q code[*] valid busy}]
 set_input_delay {*}$outside -max $io_delay $inputs
 set_input_delay {*}$outside -min 0.0 $inputs
 set_output_delay {*}$outside -max $io_delay $outputs
@@ -46,11 +42,11 @@ set_false_path -hold -from [get_ports range_b]
 # only while clk is low. The comparator takes clk_cmp as its clock, so no hold bound applies.
 set_false_path -hold -to [get_ports clk_cmp]
 
-# crossings
-# The hit flop takes its enable and clear from clk registers, and its output is sampled by
-# clk registers and gates ramp_on. Each such path is held within half a clk period, without
-# clock latency, and is not checked for hold, since the two clocks have no phase relation.
-set_max_delay [expr {0.5 * $clk_period}] -ignore_clock_latency -from [get_clocks clk] -to [get_clocks hit]
-set_max_delay [expr {0.5 * $clk_period}] -ignore_clock_latency -from [get_clocks hit] -to [get_clocks clk]
-set_false_path -hold -from [get_clocks clk] -to [get_clocks hit]
-set_false_path -hold -from [get_clocks hit] -to [get_clocks clk]
+# hit_q comes from the hit flop in the macro at any time, so it has no input delay. The arm flop
+# is its only synchroniser and gets the whole clk period after its edge to resolve. The port's
+# delay into that flop, with its setup time, adds to the hit delay that the count budgets, so it
+# is held to 1 ns without clock latency. Its path into busy is held to the output budget of the
+# other ports.
+set_max_delay 1.0 -ignore_clock_latency -from [get_ports hit_q] -to [all_registers -data_pins]
+set_max_delay [expr {$clk_period - $io_delay}] -ignore_clock_latency -from [get_ports hit_q] -to [get_ports busy]
+set_false_path -hold -from [get_ports hit_q]
