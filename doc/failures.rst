@@ -238,8 +238,9 @@ Hit converted in the old range
 
 Long path from hit_q into the arm flop
    The arm flop's input was written as a branch of the sequencer, so synthesis put hit_q three
-   gates ahead of it (0.56 ns and a 0.22 ns setup time at the flow's slow corner), and that delay
-   adds to the hit delay in every code. The flop now has its own process with hit_q in a single
+   gates ahead of it (0.43 ns and a 0.19 ns setup time at the flow's slow corner, and 0.56 ns once
+   a range request was refused at the arm edge), and that delay adds to the hit delay in every
+   code. The flop now has its own process with hit_q in a single
    AND-OR term, and hit_q reaches it in 0.38 ns and a 0.20 ns setup time at the slow corner. The
    flow's constraints hold the path to 1 ns.
 
