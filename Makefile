@@ -116,8 +116,10 @@ flow:
 test-python:
 	python3 -m pytest -q tests
 
+# the testbench prints its figures and exits 0 either way, so the figures decide
 test-rtl: build/rtl/bustac_ctrl_tb.vvp
-	vvp -n $<
+	vvp -n $< | tee build/rtl/bustac_ctrl_tb.log
+	@grep -q '^failures = 0$$' build/rtl/bustac_ctrl_tb.log && grep -q '^reset_unknowns = 0$$' build/rtl/bustac_ctrl_tb.log
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do echo "== $$config"; signoff run $$config || status=1; done; exit $$status
