@@ -60,11 +60,12 @@ listed after the first table.
      - A refresh could raise rst_tac during a ramp that the logic had not yet seen.
      - hit_en falls three cycles before a refresh, a two-flop copy of the hit flop on clk is read
        before rst_tac rises, and the refresh is skipped after a hit.
-     - The refresh sweep of the logic testbench (hits at five offsets in every clk cycle from six
-       cycles before to four cycles after a refresh start, at every stop phase of both ranges),
-       its hit 3 ns after the last clk80 or clk40 fall ahead of the refresh, and the cases of the
-       refresh period, a hit right after re-arm and a reset during a refresh. Every hit is either
-       refused or converted with its right code, and no refresh falls inside a conversion.
+     - The refresh sweep of the logic testbench (hits at five offsets in every clk cycle from
+       twelve cycles before to five cycles after a refresh start, in both ranges), its hit_q 3 ns
+       after the last arm edge ahead of the refresh decision, and the cases of the refresh period,
+       a hit right after re-arm and a reset during a refresh. Every hit is either refused or
+       converted with its right code, a hit seen with busy low is converted, and no refresh falls
+       inside a conversion.
    * - R7
      - serious
      - A range change could not settle in 64 cycles and could switch the stop clock mid-ramp.
@@ -77,7 +78,8 @@ listed after the first table.
      - serious
      - A negative comparator offset wrapped codes near Tmin to 255 and 254 with valid high.
      - A guard of 16 codes places Tmin at code 16, and code 255 with valid low marks saturation.
-     - The saturation cases of the logic testbench. The model case is not built yet (pending).
+     - The saturation cases of the logic testbench around the model, with the comparator's
+       output forced low (no decision) and high from c6 (a decision before N0), in both ranges.
    * - R9
      - serious
      - Circuit faults planted in the core stop acting once the core is drawn.
@@ -182,13 +184,16 @@ logic_start_stop_skew.
        flop is still set, so ramp_on rises again and C0 tracks 18.75 ns of extra ramp.
      - stop_en stays high until hit_clear_n has cleared the hit flop, and falls at least one
        cycle before hit_clear_n rises.
-     - Not built yet. The logic still forms ramp_on from its own hit and stop flops.
+     - The logic testbench around the model, whose ramp gate holds the hit and stop flops:
+       ramp_on stays low from the stop edge to re-arm, stop_en falls only once the hit flop is
+       clear and at least one cycle before hit_clear_n rises. The ramp_gate leaf is not built yet.
    * - R16
      - serious
      - A hit flop with D = hit_en clocks in 0 on a second detector edge 4 ns after the arm edge,
        so a 9.25 ns ramp lasts 7.0 ns and a wrong code comes out valid.
      - D tied high, and hits refused by holding hit_clear_n low.
-     - Not built yet.
+     - The second-edge cases of the logic testbench around the model (a second detector edge 4.0
+       to 5.5 ns after the hit leaves the code). The ramp_gate leaf is not built yet.
    * - R17
      - serious
      - hit_q reaches the arm flop 0.45 to 0.8 ns after the hit, so a hit just before its arm
@@ -334,3 +339,44 @@ Review of the model plan
      - tests/test_linearity.py: test_stratified_arrivals_leave_a_low_floor (an ideal quantiser
        reads -0.0039 LSB of DNL and -0.0024 LSB of INL, under 0.05 LSB) and
        test_independent_arrivals_leave_a_counting_floor (0.169 and -0.716 LSB from the same seed).
+
+Review of the logic for the ramp gate
+-------------------------------------
+
+bustac_ctrl was reworked for the ramp gate (hit_q in, hit_clear_n and stop_en out, the refresh
+decided from the arm flop) and reviewed once more while its testbench around the model was
+built. Each case below failed in that testbench or in the flow, and its fix is in the logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R21
+     - serious
+     - A conversion without a decision counted to 212, so after a 37.95 ns range B ramp it ended
+       1406.7 ns after the hit.
+     - The count ends at 210 whether or not a decision came, 6.25 ns inside the 1.4 us after the
+       longest range B ramp.
+     - The saturation cases of the logic testbench, in both ranges after the longest ramp.
+   * - R22
+     - serious
+     - A range request refused hits only at the refresh decision after the next arm edge. Changed
+       from range B to A at clk40 phase 0 or 3, a hit three cycles later, with busy high, was
+       converted in range B with valid high (case 2 of the second reading).
+     - A range request refuses at the arm edge, and the arm flop takes no hit at that edge.
+     - The idle range changes of the logic testbench at every clk80 and clk40 phase, in both
+       directions.
+   * - R23
+     - serious
+     - hit_q passed three gates into the arm flop after synthesis (0.43 ns and a 0.19 ns setup
+       time at the flow's slow corner). That delay adds to the hit delay in every code, and no
+       testbench sees it, since the whole-circuit testbenches run the logic as RTL.
+     - The arm flop takes hit_q through one AND-OR gate (0.38 ns and 0.20 ns), and the flow's
+       constraints hold the path to 1 ns. The count budget of range B does not carry it yet.
+     - flow (the hit_q path has 0.41 ns of slack against its 1 ns bound). Open in the count
+       budget.

@@ -73,10 +73,11 @@ tac_loop, boost_loop, noise and headroom simulate the core's schematic leaves, b
 break a loop inside the core, run .noise on single blocks or probe the core's devices. Every
 other testbench of signoff/bustac.toml simulates the extracted core. The flow testbench takes
 bustac_ctrl through the kit's stock OpenROAD flow (flow/) and reports the worse of its slow and
-fast corners with a 5% derate. The model rows (dnl_a, inl_a, inl_b, model_agreement) and the
-logic's self-checking bench are not built yet and stand in signoff/pending, with the other open
-items. The code that turns a code histogram into DNL and INL (bustac.linearity) is built and
-tested, and waits for the model.
+fast corners with a 5% derate. The logic testbench (tests/rtl) runs bustac_ctrl around the
+real-number model of bustac in Icarus and checks every code against the ideal code of its ramp.
+The model rows (dnl_a, inl_a, inl_b, model_agreement) are not built yet and stand in
+signoff/pending, with the other open items. The code that turns a code histogram into DNL and
+INL (bustac.linearity) is built and tested, and waits for the model bench.
 
 Further records, each run outside CI and written down with its run: the crossed corners of
 every block (doc/crossed_corners.rst), the comparator's offset over 30 mismatch samples
@@ -168,6 +169,7 @@ signoff/), as CI runs them:
 | layout/ | the Magic Tcl script that draws the core, and the script of its picture |
 | spice/ | hand-written levels above the leaves: core (ramp source, integrator, sampler) and bustac |
 | rtl/ | the conversion-control logic, bustac_ctrl |
+| model/ | the real-number model of bustac (ramp gate, integrator, sampler and comparator), bustac_model |
 | flow/ | the script, configuration and constraints that take bustac_ctrl through the stock OpenROAD flow |
 | benches/ | ngspice testbenches, one a [[bench]] of signoff/bustac.toml |
 | bustac/ | the Python measurement code that the testbenches call after ngspice, and DNL and INL from code histograms (bustac.linearity) |
