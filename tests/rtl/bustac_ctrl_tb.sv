@@ -259,6 +259,21 @@ module bustac_ctrl_tb;
     always @(negedge clk_cmp)
         if (t_cmp_rise > 0.0) check(near($realtime - t_cmp_rise, TCK / 2.0), "clk_cmp pulses are whole clk high phases");
 
+    // cycle monitors, each judged once at the end
+    int busy_low_refusing = 0;
+    int unknown_outputs = 0;
+    bit released = 1'b0;
+
+    always @(negedge clk) begin
+        if (released && rst_n) begin
+            if (!busy && (!hit_clear_n || hit_q || stopped || rst_tac || rd)) busy_low_refusing++;
+            if ((^{hit_clear_n, stop_en, rst_tac, smp, rd, clk_cmp, range_q, code, valid, busy}) === 1'bx) begin
+                unknown_outputs++;
+                reset_unknowns++;
+            end
+        end
+    end
+
     task automatic check_known(input string when);
         logic [9:0] single;
         single = {hit_clear_n, stop_en, rst_tac, smp, rd, clk_cmp, range_q, valid, busy, ^code};
@@ -266,7 +281,11 @@ module bustac_ctrl_tb;
         check(^single !== 1'bx, $sformatf("outputs known %s: %b %b", when, single[9:1], code));
     endtask
 
+    // rst_tac rises counted up to the first edge of a ramp
+    int resets_at_hit = 0;
+
     task automatic pulse_hit();
+        if (!macro.hit_flop) resets_at_hit = tac_resets;
         hit = 1'b1;
         #(HIT_WIDTH) hit = 1'b0;
     endtask
@@ -291,13 +310,12 @@ module bustac_ctrl_tb;
 
     // waits for the end of the conversion of a hit at t_at and checks its sequence and timing
     task automatic finish(input real t_at, input bit range, input string label, input bit check_code);
-        int stop, cycles, resets_before;
+        int stop, cycles;
         real ramp;
         string where;
         stop = stop_for(t_at, range);
         ramp = edge_time(stop) - t_at;
         where = $sformatf("%s, hit at %0.3f ns, ramp %0.3f ns in range %s", label, t_at, ramp, range ? "B" : "A");
-        resets_before = tac_resets;
         cycles = 0;
         while (!(rst_tac && t_rd_rise > t_at) && cycles < 300) begin
             @(posedge clk);
@@ -310,7 +328,7 @@ module bustac_ctrl_tb;
         result_time = t_tac_reset - t_at;
 
         check(t_rd_rise > t_at && rst_tac, {where, ": converted"});
-        check(tac_resets == resets_before + 1 && near(t_tac_reset, t_rd_fall), {where, ": no refresh inside the conversion"});
+        check(tac_resets == resets_at_hit + 1 && near(t_tac_reset, t_rd_fall), {where, ": no refresh inside the conversion"});
         check(near(t_ramp_rise, t_at), {where, ": ramp_on rises with the hit"});
         check(near(t_stop, edge_time(stop)) && near(t_ramp_fall, t_stop),
               $sformatf("%s: ramp stops at %0.3f ns, expected %0.3f ns", where, t_ramp_fall, edge_time(stop)));
@@ -729,6 +747,7 @@ module bustac_ctrl_tb;
         reset_levels("at power-up");
         #50.0;
         rst_n = 1'b1;
+        released = 1'b1;
         repeat (3) @(posedge clk);
         #1.0;
         check_known("after the power-up reset");
@@ -771,6 +790,9 @@ module bustac_ctrl_tb;
               $sformatf("armed in range B %0.1f ns after the release", $realtime - t_release));
         check(range_q && !busy, "armed in range B without blanking");
         random_hits(5, "random hit after a reset into range B");
+
+        check(busy_low_refusing == 0, $sformatf("busy low in %0d cycles with hits refused or a conversion on", busy_low_refusing));
+        check(unknown_outputs == 0, $sformatf("outputs unknown in %0d cycles after the power-up reset", unknown_outputs));
 
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
