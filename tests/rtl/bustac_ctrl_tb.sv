@@ -305,7 +305,6 @@ module bustac_ctrl_tb;
 
     logic [7:0] result;
     logic       result_valid;
-    real        result_ramp;
     real        result_time;
 
     // waits for the end of the conversion of a hit at t_at and checks its sequence and timing
@@ -324,7 +323,6 @@ module bustac_ctrl_tb;
         #0.1;
         result = code;
         result_valid = valid;
-        result_ramp = ramp;
         result_time = t_tac_reset - t_at;
 
         check(t_rd_rise > t_at && rst_tac, {where, ": converted"});
@@ -386,7 +384,7 @@ module bustac_ctrl_tb;
 
     // refresh
 
-    // the refresh decision comes on the first clk80 (clk40) rising edge after 505 idle cycles
+    // the refresh is decided on the edge after an arm edge, 506 or more cycles after re-arm
     function automatic int refresh_start(input bit range);
         int k;
         k = edge_after(t_rearm) + REFRESH_PERIOD - REFRESH_CYCLES - REFRESH_LEAD + 1;
