@@ -67,7 +67,7 @@ build/rtl/bustac_ctrl.vvp: rtl/bustac_ctrl.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
-build/rtl/bustac_ctrl_tb.vvp: rtl/bustac_ctrl.sv tests/rtl/bustac_ctrl_tb.sv
+build/rtl/bustac_ctrl_tb.vvp: rtl/bustac_ctrl.sv model/bustac_model.sv tests/rtl/bustac_ctrl_tb.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
 
@@ -116,8 +116,10 @@ flow:
 test-python:
 	python3 -m pytest -q tests
 
+# the testbench prints its figures and exits 0 either way, so the figures decide
 test-rtl: build/rtl/bustac_ctrl_tb.vvp
-	vvp -n $<
+	vvp -n $< | tee build/rtl/bustac_ctrl_tb.log
+	@grep -q '^failures = 0$$' build/rtl/bustac_ctrl_tb.log && grep -q '^reset_unknowns = 0$$' build/rtl/bustac_ctrl_tb.log
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do echo "== $$config"; signoff run $$config || status=1; done; exit $$status

@@ -19,8 +19,9 @@ module bustac_ctrl (
 );
 
     localparam int N0 = 49;
-    // the longest count that still ends a conversion within 1.4 us
-    localparam int N_MAX = 211;
+    // the longest count that still ends a conversion within 1.4 us after a range B ramp of 37.5 ns plus the
+    // hit delay; a conversion with no decision ends at this count too
+    localparam int N_MAX = 210;
     localparam int RESET_CYCLES = 16;
     localparam int BLANK_CYCLES = 1024;
     localparam int REFRESH_PERIOD = 512;
@@ -43,6 +44,8 @@ module bustac_ctrl (
     logic        decide_edge;
     logic        stop_edge;
     logic        armed;
+    logic        arm_take;
+    logic        arm_keep;
     logic        stop_late;
     logic [8:0]  tick;
     logic [4:0]  reset_count;
@@ -88,6 +91,17 @@ module bustac_ctrl (
     // in range A its output is stop_en itself, which the stop flop samples one clk period later
     assign stop_en = range_q ? stop_late : armed;
 
+    // a range request refuses at the arm edge, so no hit taken with busy high converts in the old range
+    assign arm_take = state == ARMED && arm_edge && !range_pending;
+    // stop_en holds ramp_on low until the hit flop is clear, and falls well before hit_clear_n rises
+    assign arm_keep = !(state == RESET && reset_count == 5'd2);
+
+    // hit_q passes one AND-OR gate into the arm flop, because the delay there adds to the hit delay
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) armed <= 1'b0;
+        else armed <= hit_q && arm_take || armed && arm_keep;
+    end
+
     assign count = tick - 9'd6;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -100,7 +114,6 @@ module bustac_ctrl (
             rd          <= 1'b0;
             rst_tac     <= 1'b1;
             gate_en     <= 1'b0;
-            armed       <= 1'b0;
             stop_late   <= 1'b0;
             hit_clear_n <= 1'b0;
             blank       <= 11'd0;
@@ -119,14 +132,13 @@ module bustac_ctrl (
 
                     if (!hit_clear_n && blank == 11'd0 && !range_pending && !refresh_near) hit_clear_n <= 1'b1;
 
-                    if (arm_edge) armed <= hit_q;
                     if (range_q && decide_edge && armed) stop_late <= 1'b1;
 
                     if (armed && stop_edge) begin
                         state <= CONVERT;
                         tick  <= 9'd0;
                         valid <= 1'b0;
-                    end else if (decide_edge && !armed && (refresh_due || range_pending)) begin
+                    end else if (arm_edge && range_pending || decide_edge && !armed && refresh_due) begin
                         // a hit taken after the arm edge is cleared here, with busy already high
                         state       <= REFUSE;
                         reset_count <= 5'd0;
@@ -152,7 +164,7 @@ module bustac_ctrl (
                     end
 
                     // cmp_q holds the evaluation two edges back, so the first one used is from c6
-                    if (tick >= 9'd7 && (cmp_q || count > N_MAX)) begin
+                    if (tick >= 9'd7 && (cmp_q || count >= N_MAX)) begin
                         state       <= RESET;
                         reset_count <= 5'd0;
                         rd          <= 1'b0;
@@ -171,11 +183,7 @@ module bustac_ctrl (
                 RESET: begin
                     reset_count <= reset_count + 5'd1;
 
-                    // stop_en holds ramp_on low until the hit flop is clear, and falls well before hit_clear_n rises
-                    if (reset_count == 5'd2) begin
-                        armed     <= 1'b0;
-                        stop_late <= 1'b0;
-                    end
+                    if (reset_count == 5'd2) stop_late <= 1'b0;
 
                     if (reset_count == 5'(RESET_CYCLES - 1)) begin
                         state   <= ARMED;
