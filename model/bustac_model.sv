@@ -52,7 +52,8 @@ module bustac_model #(
     always @(posedge clk160) stop_flop <= stop_en;
 
     assign ramp_on = hit_flop && !stop_flop;
-    assign #(HIT_DELAY) hit_q = hit_flop;
+    // transport delay, so a short pulse of the hit flop still reaches the logic
+    always @(hit_flop) hit_q <= #(HIT_DELAY) hit_flop;
 
     // integrator: T is the time that ramp_on has been high since CF was last reset
     always @(posedge ramp_on) ramp_start = $realtime;
@@ -75,10 +76,19 @@ module bustac_model #(
         return held;
     endfunction
 
-    // comparator: each clk_cmp edge decides whether v0 has reached vref + V_OS; the latch clears in reset
-    always @(posedge clk_cmp) cmp_out <= #(DECISION_DELAY) (-v0_below_vref() >= OFFSET);
-    always @(posedge rst) cmp_out <= 1'b0;
+    // comparator: each clk_cmp edge decides whether v0 has reached vref + V_OS; the latch clears in reset,
+    // and a decision still under way when the reset starts is dropped
+    always @(posedge clk_cmp) begin
+        logic decision;
+        decision = -v0_below_vref() >= OFFSET;
+        #(DECISION_DELAY) if (!rst) cmp_out = decision;
+    end
 
-    initial cmp_out = 1'b0;
+    always @(posedge rst) cmp_out = 1'b0;
+
+    initial begin
+        cmp_out = 1'b0;
+        hit_q = 1'b0;
+    end
 
 endmodule
