@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 from bustac import linearity, measure, model_fit  # noqa: E402
 
 RAMPS = [6.5e-9 + index * 0.8e-9 for index in range(16)]
+LEAD = 3.5e-9
 HITS = 65536
 SEED = 1
 
@@ -105,10 +106,11 @@ def curvature_deck(folder):
         "  end",
         "end",
         "",
-        "* the rundown stops 5 mV past the highest level, because the restore from there to vref is common to all",
+        "* the rundown starts 3.5 ns of ramp below the lowest level, because at ss_cold its slope settles over",
+        "* about 30 cycles, and it stops 5 mV past the highest level, whose restore to vref is common to all",
         "alterparam rundown = 1",
-        f"alterparam tramp = {RAMPS[-1] + 0.5e-9:.4g}",
-        f"alterparam trun = {1.2 * 64 * (span + 0.5e-9):.4g}",
+        f"alterparam tramp = {RAMPS[-1] + LEAD:.4g}",
+        f"alterparam trun = {1.2 * 64 * (span + LEAD):.4g}",
         "reset",
         "save v(rd) v(clk_cmp) v(v0) v(vref)",
         "stop when time > $&trd when v(v0) > $past",
@@ -249,7 +251,7 @@ def block_deck(folder, mid_over):
 def comparator_deck(folder):
     """The comparator's trip, clocked at 160 MHz, inn on vref and inp ramped slowly through it."""
     lines = ["comparator trip point"] + includes(folder) + [
-        ".param tck=6.25n tedge=100p tstart=30n tramp=375n vlow=0.547 vhigh=0.553",
+        ".param tck=6.25n tedge=100p tstart=30n tramp=250n vlow=0.548 vhigh=0.552",
         ".csparam logic_level={vdd_dig}",
         "vdd vdd 0 {vdd}",
         "vdig vdd_dig 0 {vdd_dig}",
@@ -272,8 +274,8 @@ def comparator_deck(folder):
         ".control",
         "set num_threads=1",
         "op",
-        "let low = v(vref) - 3m",
-        "let high = v(vref) + 3m",
+        "let low = v(vref) - 2m",
+        "let high = v(vref) + 2m",
         "alterparam vlow = $&low",
         "alterparam vhigh = $&high",
         "reset",
@@ -281,7 +283,7 @@ def comparator_deck(folder):
         "let half = logic_level / 2",
         'set half = "$&half"',
         "stop when time > 25n when v(cmp_read) > $half",
-        "tran 20p 420n",
+        "tran 20p 290n",
         "meas tran start_level find v(cmp_read) at=25n",
         "meas tran trip_time when v(cmp_read)=$half rise=1 td=25n",
         "meas tran trip_inp find v(inp_s) at=$&trip_time",
@@ -360,6 +362,7 @@ def main():
     figures["bin_error_pct"] = model_fit.bin_error_pct(figures["bin_a_model_ps"], transistor_ps)
     figures.update({
         "r_i_a": params["CURRENT_RATIO_A"], "r_i_b": params["CURRENT_RATIO_B"], "r_c": params["CAP_RATIO"],
+        "r_i_a_mid": fit["ratio_mid_a"], "r_i_b_mid": fit["ratio_mid_b"],
         "curvature_per_ns": params["CURVATURE"], "offset_mv": 1e3 * params["OFFSET"],
         "slow_current_na": 1e9 * params["SLOW_CURRENT"], "hold_cap_ff": 1e15 * params["HOLD_CAP"],
         "feedback_cap_ff": 1e15 * values["feedback_cap"], "restore_slope": fit["restore_slope"],

@@ -91,7 +91,13 @@ def level_restores(columns, levels, threshold, start):
 
 
 def parameters(values, rundown_columns):
-    """The model's parameters from the values of the block runs and the curvature rundown."""
+    """The model's parameters from the values of the block runs and the curvature rundown.
+
+    The operating points hold v0 at the middle of the held levels, where the ramp time is T_mid, so
+    their current ratio is the local gain there. The model's equation takes r_C r_I as the gain at
+    T = 0 and grows it by 1 + 2 a T, so each current ratio is divided by 1 + 2 a T_mid, with T_mid
+    doubled in range B, whose half current takes twice as long to reach the same level.
+    """
     count = int(measure.need(values, "ramps")[0])
     ramps = [value * 1e9 for value in measure.need(values, *(f"ramp{index}" for index in range(1, count + 1)))]
     held = measure.need(values, *(f"held{index}" for index in range(1, count + 1)))
@@ -104,15 +110,23 @@ def parameters(values, rundown_columns):
     offset = measure.need(values, "offset")[0]
     if not math.isfinite(offset) or abs(offset) > 0.05:
         raise MeasureError(f"the comparator trip of {offset} V is outside the 50 mV that the rundown could hold")
+    mid_a = ratio("r_I in range A", fast_a, slow_a)
+    mid_b = ratio("r_I in range B", fast_b, slow_b)
+    middle = (ramps[0] + ramps[-1]) / 2
+    middle_b = middle * mid_a / mid_b
+    for time_ns in (middle, middle_b):
+        if not 0.5 < 1 + 2 * bend * time_ns < 2:
+            raise MeasureError(f"the curvature {bend:.3g} per ns bends the gain at {time_ns:.3g} ns by more than 2 times")
     return {
-        "CURRENT_RATIO_A": ratio("r_I in range A", fast_a, slow_a),
-        "CURRENT_RATIO_B": ratio("r_I in range B", fast_b, slow_b),
+        "CURRENT_RATIO_A": mid_a / (1 + 2 * bend * middle),
+        "CURRENT_RATIO_B": mid_b / (1 + 2 * bend * middle_b),
         "CAP_RATIO": ratio("r_C", hold_cap, feedback_cap),
         "CURVATURE": bend,
         "OFFSET": offset,
         "SLOW_CURRENT": _positive("I_S", slow_a),
         "HOLD_CAP": _positive("capacitance on v0", hold_cap),
-    }, {"restore_slope": slope, "fit_residual_ns": worst}
+    }, {"restore_slope": slope, "fit_residual_ns": worst, "ratio_mid_a": mid_a, "ratio_mid_b": mid_b,
+        "middle_ns": middle}
 
 
 def iverilog_options(params, top=TOP):

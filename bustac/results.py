@@ -53,6 +53,8 @@ def bench_sources(configs):
             if "deck" in bench:
                 drawn = DRAWN.search(deck_text(bench["deck"]))
                 sources[bench["name"]] = "extracted core" if drawn else "schematic"
+            elif bench["name"] == "model":
+                sources[bench["name"]] = "model, fitted to block runs of the extracted core"
             elif bench["name"] == "flow":
                 sources[bench["name"]] = "routed logic, worse of the kit's slow and fast corners"
             elif "no_corners" in bench:
@@ -137,6 +139,8 @@ def table(rows, values, pending, label, bench_source=None):
         bench = str(row.get("figure", "")).split(".")[0]
         if not netlists:
             sources = ["none"]
+        elif (bench_source or {}).get(bench, "").startswith("model"):
+            sources = [bench_source[bench]]
         elif "extracted" in netlists:
             sources = ["extracted"]
         else:

@@ -325,11 +325,19 @@ Review of the model plan
      - Covered by
    * - R20
      - serious
-     - 65,536 independent uniform arrivals over 192 codes leave an ideal converter with 0.17 LSB
-       of DNL and 0.72 LSB of INL from counting statistics alone (one seed), so inl_a would pass or
-       fail on the seed rather than on the circuit.
-     - Stratified arrivals, one uniform draw inside each of 65,536 equal slots of the window, with
-       a fixed seed. The model bench that will draw them is not built yet (listed as model).
-     - tests/test_linearity.py: test_stratified_arrivals_leave_a_low_floor (an ideal quantiser
-       reads -0.0039 LSB of DNL and -0.0024 LSB of INL, under 0.05 LSB) and
-       test_independent_arrivals_leave_a_counting_floor (0.169 and -0.716 LSB from the same seed).
+     - 65,536 independent uniform arrivals over the 128 codes of range A (6.25 + d to 18.75 + d ns)
+       leave an ideal quantiser with 0.11 LSB of DNL and -0.47 LSB of INL from counting statistics
+       alone (seed 1), so inl_a would pass or fail on the seed rather than on the circuit. The first
+       estimate took 192 codes, counting the window from T = 0, and read 0.17 and -0.72 LSB.
+     - Stratified arrivals, one uniform draw inside each of 65,536 equal slots of the arm period
+       (12.5 ns in range A, 25 ns in range B) with seed 1, so the hit phase against the arm edge is
+       uniform. The ideal model fills codes 21 to 147 (range A) and 19 to 145 (range B) in whole.
+       DNL and INL are taken over codes 24 to 142 and 22 to 140, because a gain error of 2% and a
+       comparator offset of 1 mV move the low end of the covered span by about 2 codes and the high
+       end by about 4.5, and the testbench fails if a code next to either end holds no arrival.
+     - tests/test_model_floor.py runs the Icarus top with the ideal model on 8,192 of these
+       arrivals: -0.0155 LSB of DNL and -0.0082 LSB of INL in range A, +0.0155 and +0.0079 LSB in
+       range B. All 65,536 arrivals of the model testbench give -0.0019 LSB of DNL and -0.0010 LSB
+       of INL in range A with the ideal model. tests/test_linearity.py keeps the quantiser cases
+       (test_stratified_arrivals_leave_a_low_floor and
+       test_independent_arrivals_leave_a_counting_floor).

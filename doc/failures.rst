@@ -346,3 +346,17 @@ Results label run as a command
    make results wrote its run label inside double quotes in the recipe, so a label naming
    `.ci/run` in backquotes started CI in the working tree. The label now reaches the recipe
    through the environment and is printed with printf.
+
+Model testbench
+---------------
+
+From model and tests/test_model_floor.py.
+
+Arrivals bunched by the conversion length
+   The first model histogram placed each hit at a uniform offset from the clk edge after busy was
+   seen low. Whether that edge was an arm edge depended on the length of the conversion before,
+   which follows its code, so with the fitted gain of 64.5 the hits of neighbouring slots fell in
+   one half of the arm period and INL read 13.9 LSB in range A at tt. The ideal model had hidden
+   it, because its conversions kept one parity. The offset is now counted from a grid of arm
+   periods that starts at a clk edge after reset, and the floor test also runs a model whose gain
+   is 1% high, which reads +0.35 LSB of DNL and -19.2 LSB of INL with the old placement.

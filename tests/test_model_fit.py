@@ -88,8 +88,14 @@ def block_values(**changes):
 
 def test_parameters_from_block_values():
     params, fit = model_fit.parameters(block_values(), rundown(held_levels(BEND)))
-    assert params["CURRENT_RATIO_A"] == pytest.approx(16.0)
-    assert params["CURRENT_RATIO_B"] == pytest.approx(8.0)
+
+    # the ratios at the middle level are referred to T = 0, so the model's gain at T_mid is the measured one
+    middle = (RAMPS[0] + RAMPS[-1]) / 2
+    assert fit["middle_ns"] == pytest.approx(middle)
+    assert (fit["ratio_mid_a"], fit["ratio_mid_b"]) == (pytest.approx(16.0), pytest.approx(8.0))
+    assert params["CURRENT_RATIO_A"] * (1 + 2 * params["CURVATURE"] * middle) == pytest.approx(16.0, rel=1e-9)
+    assert params["CURRENT_RATIO_B"] * (1 + 4 * params["CURVATURE"] * middle) == pytest.approx(8.0, rel=1e-9)
+    assert params["CURRENT_RATIO_A"] == pytest.approx(16.0 / (1 + 2 * BEND * middle), rel=1e-5)
     assert params["CAP_RATIO"] == pytest.approx(4.0)
     assert params["CURVATURE"] == pytest.approx(BEND, rel=1e-3)
     assert params["OFFSET"] == pytest.approx(-0.4e-3)

@@ -32,6 +32,14 @@ def test_table_states_each_row():
     assert "| not run | not judged | not judged |" in power
 
 
+def test_model_rows_name_the_model():
+    rows = {"dnl_a": {"name": "dnl_a", "figure": "model.dnl_a_lsb", "max": 0.5, "unit": "LSB"}}
+    values = {"dnl_a": {"tt": [(0.1, "extracted", False)]}}
+    sources = {"model": "model, fitted to block runs of the extracted core"}
+    line = results.table(rows, values, set(), "run x", sources).splitlines()[-1]
+    assert line.startswith("| dnl_a |") and "| model, fitted to block runs of the extracted core |" in line
+
+
 def test_spread_in_either_order():
     assert results.cell_text([(98.6, "extracted", True), (97.2, "extracted", True)]) == "97.2 to 98.6 (2 samples)"
     assert results.cell_text([(97.2, "extracted", True), (98.6, "extracted", True)]) == "97.2 to 98.6 (2 samples)"
