@@ -182,8 +182,12 @@ def block_copy(name, range_level, ramp_on, rst, smp, rd):
 def block_deck(folder, mid_over):
     """Currents at the mid-swing levels and capacitances at 1 MHz, each copy of the blocks with its own bias tree.
 
-    The current copies hold vin and vout at the integrator's own input level and v0 at the middle
-    of the held levels, with the tac in reset so that no integrator current reaches the vin source.
+    vin is held at the integrator's input level, where the loop keeps it through a ramp, and vout
+    with it, so that the closed reset switch carries nothing and the vin source takes exactly I_F.
+    v0 is held at the middle of the held levels, which a restore sweeps, so I_S is its mid-swing
+    value. Each capacitance is the imaginary part of an admittance at 1 MHz, where the 1 GH loop
+    inductor is open and the integrator's gain is still high: CF from the voltage that a current
+    into vin makes at vout, and the capacitance on v0 from the current of a source on v0.
     """
     lines = ["currents and capacitances of the model"] + includes(folder) + [
         "vdd vdd 0 {vdd}",
@@ -251,7 +255,7 @@ def block_deck(folder, mid_over):
 def comparator_deck(folder):
     """The comparator's trip, clocked at 160 MHz, inn on vref and inp ramped slowly through it."""
     lines = ["comparator trip point"] + includes(folder) + [
-        ".param tck=6.25n tedge=100p tstart=30n tramp=250n vlow=0.548 vhigh=0.552",
+        ".param tck=6.25n tedge=100p tstart=30n tramp=437.5n vlow=0.546 vhigh=0.553",
         ".csparam logic_level={vdd_dig}",
         "vdd vdd 0 {vdd}",
         "vdig vdd_dig 0 {vdd_dig}",
@@ -274,8 +278,8 @@ def comparator_deck(folder):
         ".control",
         "set num_threads=1",
         "op",
-        "let low = v(vref) - 2m",
-        "let high = v(vref) + 2m",
+        "let low = v(vref) - 4m",
+        "let high = v(vref) + 3m",
         "alterparam vlow = $&low",
         "alterparam vhigh = $&high",
         "reset",
@@ -283,7 +287,7 @@ def comparator_deck(folder):
         "let half = logic_level / 2",
         'set half = "$&half"',
         "stop when time > 25n when v(cmp_read) > $half",
-        "tran 20p 290n",
+        "tran 20p 480n",
         "meas tran start_level find v(cmp_read) at=25n",
         "meas tran trip_time when v(cmp_read)=$half rise=1 td=25n",
         "meas tran trip_inp find v(inp_s) at=$&trip_time",

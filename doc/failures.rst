@@ -360,3 +360,19 @@ Arrivals bunched by the conversion length
    it, because its conversions kept one parity. The offset is now counted from a grid of arm
    periods that starts at a clk edge after reset, and the floor test also runs a model whose gain
    is 1% high, which reads +0.35 LSB of DNL and -19.2 LSB of INL with the old placement.
+
+Curvature from the start of the rundown
+   The first curvature fit read 1.55e-3 per ns at ss_cold, with a residual of 1.2 ns, against
+   -1.8e-5 per ns at tt. The common rundown started from a 19 ns ramp, only 0.5 ns of ramp below
+   the lowest level, and at ss_cold its slope settles over about 30 cycles after the start (the
+   first cycles rise 3% slower), so the lowest levels were crossed inside a transient that every
+   conversion has at its own start. The rundown now starts from a 22 ns ramp, and the fit reads
+   8.7e-4 per ns with a residual of 0.19 ns.
+
+Gain counted twice
+   The operating points give the current ratio at the middle of the held levels, where the local
+   gain already holds the curvature, while the model's equation takes r_C r_I as the gain at T = 0
+   and raises it by 1 + 2 a T. With both faults the model's mean bin at ss_cold was 4.0% narrower
+   than the transistors' (model_agreement missed). Each current ratio is now divided by
+   1 + 2 a T_mid, with T_mid = 12.5 ns in range A and 25 ns in range B, and the model bin is 0.35%
+   narrower.

@@ -73,10 +73,13 @@ tac_loop, boost_loop, noise and headroom simulate the core's schematic leaves, b
 break a loop inside the core, run .noise on single blocks or probe the core's devices. Every
 other testbench of signoff/bustac.toml simulates the extracted core. The flow testbench takes
 bustac_ctrl through the kit's stock OpenROAD flow (flow/) and reports the worse of its slow and
-fast corners with a 5% derate. The model rows (dnl_a, inl_a, inl_b, model_agreement) and the
-logic's self-checking bench are not built yet and stand in signoff/pending, with the other open
-items. The code that turns a code histogram into DNL and INL (bustac.linearity) is built and
-tested, and waits for the model.
+fast corners with a 5% derate. The model testbench (benches/model.py) fits the parameters of the
+real-number model at each corner from block runs of the bias tree, the extracted core and the
+comparator, runs the model with bustac_ctrl in Icarus on 65,536 stratified hits in each range
+(benches/model_histogram.sv), and takes DNL and INL from the code histograms with
+bustac.linearity. Its mean bin width in range A is compared with a transistor bin width from two
+conversions of the same circuit. The logic's self-checking bench is not built yet and stands in
+signoff/pending, with the other open items.
 
 Further records, each run outside CI and written down with its run: the crossed corners of
 every block (doc/crossed_corners.rst), the comparator's offset over 30 mismatch samples
