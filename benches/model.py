@@ -1,6 +1,3 @@
-"""Block runs for the model's parameters at one corner, a transistor bin width beside them, and the model
-with the logic on stratified arrivals in both ranges."""
-
 import os
 import re
 import subprocess
@@ -301,43 +298,60 @@ def comparator_deck(folder):
     return "\n".join(lines) + "\n"
 
 
+class CpuClock:
+    """CPU seconds of the finished child processes, by step."""
+
+    def __init__(self):
+        self.mark = self.now()
+        self.spent = {}
+
+    @staticmethod
+    def now():
+        times = os.times()
+        return times.children_user + times.children_system
+
+    def lap(self, name):
+        now = self.now()
+        self.spent[name] = now - self.mark
+        self.mark = now
+
+
 def run_spice(folder, name, text, clock):
     path = folder / f"{name}.sp"
     path.write_text(text)
     done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder)
     output = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(output)
-    clock[name] = _child_seconds() - clock["_children"]
-    clock["_children"] = _child_seconds()
+    clock.lap(name)
     if done.returncode != 0 or re.search(r"(?im)^(error|.*timestep too small)|failed!|simulation\(s\) aborted", output):
         sys.stdout.write(output[-3000:])
         raise SystemExit(f"ngspice failed on {name}")
     return measure.read_log(output)
 
 
-def _child_seconds():
-    times = os.times()
-    return times.children_user + times.children_system
-
-
-def run_histogram(folder, params, range_name, clock):
-    counts = model_fit.histogram(folder, params, range_name, HITS, SEED)
-    clock[f"icarus_{range_name}"] = _child_seconds() - clock["_children"]
-    clock["_children"] = _child_seconds()
-    return counts
+def bin_width(folder, values):
+    ramps = measure.need(values, "bin_ramp1", "bin_ramp2")
+    starts = measure.need(values, "bin_rundown1", "bin_rundown2")
+    threshold = measure.need(values, "bin_logic_level")[0] / 2
+    restores = []
+    for index, start in enumerate(starts, 1):
+        columns = measure.read_columns((folder / f"bin_rundown{index}.txt").read_text(errors="replace"),
+                                       ["time", "over", "clock"])
+        crossing = measure.crossing_at_edges(columns["time"], columns["over"], columns["clock"], threshold, 0.0, start)
+        restores.append((crossing - start) * 1e9)
+    return measure.bin_width_ps([ramp * 1e9 for ramp in ramps], restores)
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     (folder / "core_probe.spice").write_text(probe_core(netlist))
-    clock = {"_children": _child_seconds()}
+    clock = CpuClock()
 
     try:
         values = run_spice(folder, "curvature", curvature_deck(folder), clock)
-        count = len(RAMPS)
-        held = measure.need(values, f"held1", f"held{count}")
-        values.update(run_spice(folder, "blocks", block_deck(folder, (held[0] + held[1]) / 2), clock))
+        ends = measure.need(values, "held1", f"held{len(RAMPS)}")
+        values.update(run_spice(folder, "blocks", block_deck(folder, sum(ends) / 2), clock))
         values.update(run_spice(folder, "comparator", comparator_deck(folder), clock))
         columns = measure.read_columns((folder / "rundown.txt").read_text(errors="replace"), ["time", "over", "clock"])
         params, fit = model_fit.parameters(values, columns)
@@ -349,7 +363,8 @@ def main():
 
         figures = {}
         for range_name in ("a", "b"):
-            counts = run_histogram(folder, params, range_name, clock)
+            counts = model_fit.histogram(folder, params, range_name, HITS, SEED)
+            clock.lap(f"icarus_{range_name}")
             first, last = model_fit.FIRST_CODE[range_name], model_fit.LAST_CODE[range_name]
             model_fit.covered(counts, first, last)
             result = linearity.linearity(counts, first, last)
@@ -372,24 +387,9 @@ def main():
         "feedback_cap_ff": 1e15 * values["feedback_cap"], "restore_slope": fit["restore_slope"],
         "fit_residual_ps": 1e3 * fit["fit_residual_ns"],
     })
-    for name, seconds in clock.items():
-        if not name.startswith("_"):
-            figures[f"cpu_{name}_s"] = seconds
+    figures.update({f"cpu_{name}_s": seconds for name, seconds in clock.spent.items()})
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-
-
-def bin_width(folder, values):
-    ramps = measure.need(values, "bin_ramp1", "bin_ramp2")
-    starts = measure.need(values, "bin_rundown1", "bin_rundown2")
-    threshold = measure.need(values, "bin_logic_level")[0] / 2
-    restores = []
-    for index, start in enumerate(starts, 1):
-        columns = measure.read_columns((folder / f"bin_rundown{index}.txt").read_text(errors="replace"),
-                                       ["time", "over", "clock"])
-        crossing = measure.crossing_at_edges(columns["time"], columns["over"], columns["clock"], threshold, 0.0, start)
-        restores.append((crossing - start) * 1e9)
-    return measure.bin_width_ps([ramp * 1e9 for ramp in ramps], restores)
 
 
 if __name__ == "__main__":

@@ -335,9 +335,10 @@ Review of the model plan
        DNL and INL are taken over codes 24 to 142 and 22 to 140, because a gain error of 2% and a
        comparator offset of 1 mV move the low end of the covered span by about 2 codes and the high
        end by about 4.5, and the testbench fails if a code next to either end holds no arrival.
-     - tests/test_model_floor.py runs the Icarus top with the ideal model on 8,192 of these
-       arrivals: -0.0155 LSB of DNL and -0.0082 LSB of INL in range A, +0.0155 and +0.0079 LSB in
-       range B. All 65,536 arrivals of the model testbench give -0.0019 LSB of DNL and -0.0010 LSB
-       of INL in range A with the ideal model. tests/test_linearity.py keeps the quantiser cases
-       (test_stratified_arrivals_leave_a_low_floor and
+     - tests/test_model_floor.py runs the Icarus top on 8,192 of these arrivals. The ideal model
+       reads 0 LSB of DNL and INL in both ranges, because each code then holds exactly 64 slots,
+       and a model whose gain is 1% high reads -0.0215 LSB of DNL and -0.0165 LSB of INL in range
+       A. With all 65,536 arrivals a code holds about 512 of them, so the floor is about 0.002 LSB
+       (one count), which is the DNL that the model testbench reads at tt. tests/test_linearity.py
+       keeps the quantiser cases (test_stratified_arrivals_leave_a_low_floor and
        test_independent_arrivals_leave_a_counting_floor).
