@@ -45,9 +45,9 @@ Written from the values.csv of signoff/bustac.toml and signoff/core.toml in the 
 | bin_width_a | 89.88 to 105.47 ps | 96.91 to 98.5 (10 samples) | 95.88 to 97.74 (10 samples) | 97.89 to 99.35 (10 samples) | extracted core | met |
 | bin_width_b | 179.69 to 210.92 ps | 194.8 | 193.3 | 196.5 | extracted core | met |
 | ramp_nonlinearity | at most 1 LSB | 0.08145 | 0.12 | 0.09424 | extracted core | met |
-| dnl_a | at most 0.5 LSB | not run | not run | not run | none | not run, listed as pending |
-| inl_a | at most 1 LSB | not run | not run | not run | none | not run, listed as pending |
-| model_agreement | at most 3 % | not run | not run | not run | none | not run, listed as pending |
+| dnl_a | at most 0.5 LSB | not run | not run | not run | none | not run |
+| inl_a | at most 1 LSB | not run | not run | not run | none | not run |
+| model_agreement | at most 3 % | not run | not run | not run | none | not run |
 | conversion_time_a | at most 1400 ns | 1251 | 1251 | 1251 | extracted core | met |
 | conversion_time_b | at most 1400 ns | 1276 | 1276 | 1282 | extracted core | met |
 | conversion_lsb | 89.88 to 105.47 ps | 98.44 | 97.65 | 99.26 | extracted core | met |
