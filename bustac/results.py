@@ -11,7 +11,7 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 BEGIN = "<!-- results: written by make results, do not edit -->"
 END = "<!-- end of results -->"
 SOURCES = {"schematic": "schematic", "layout": "extracted", "configured": "configured"}
-MODEL = "model, fitted to block runs at the same corner"
+MODEL = "model, fitted to block runs of the extracted core"
 DRAWN = re.compile(r"^x\S*\s.*\s(bustac|core)\s*$", re.I | re.M)
 
 

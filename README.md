@@ -45,9 +45,9 @@ Written from the values.csv of signoff/bustac.toml and signoff/core.toml in the 
 | bin_width_a | 89.88 to 105.47 ps | 96.91 to 98.5 (10 samples) | 95.88 to 97.74 (10 samples) | 97.89 to 99.35 (10 samples) | extracted core | met |
 | bin_width_b | 179.69 to 210.92 ps | 194.8 | 193.3 | 196.5 | extracted core | met |
 | ramp_nonlinearity | at most 1 LSB | 0.08145 | 0.12 | 0.09424 | extracted core | met |
-| dnl_a | at most 0.5 LSB | not run | not run | not run | none | not run, listed as pending |
-| inl_a | at most 1 LSB | not run | not run | not run | none | not run, listed as pending |
-| model_agreement | at most 3 % | not run | not run | not run | none | not run, listed as pending |
+| dnl_a | at most 0.5 LSB | not run | not run | not run | none | not run |
+| inl_a | at most 1 LSB | not run | not run | not run | none | not run |
+| model_agreement | at most 3 % | not run | not run | not run | none | not run |
 | conversion_time_a | at most 1400 ns | 1251 | 1251 | 1251 | extracted core | met |
 | conversion_time_b | at most 1400 ns | 1276 | 1276 | 1282 | extracted core | met |
 | conversion_lsb | 89.88 to 105.47 ps | 98.44 | 97.65 | 99.26 | extracted core | met |
@@ -56,7 +56,7 @@ Written from the values.csv of signoff/bustac.toml and signoff/core.toml in the 
 | tac_stability | at least 60 deg | 80.46 | 71.3 | 80.01 | schematic | met |
 | noise | at most 30 ps, stretch | 40.16 | 33.81 | 45.02 | schematic | missed |
 | inl_b | at most 1 LSB, stretch | not run | not run | not run | none | not run |
-| logic_bench | at most 0 | not run | not judged | not judged | none | not run, listed as pending |
+| logic_bench | at most 0 | not run | not judged | not judged | none | not run |
 | logic_reset | at most 0 | 0 | not judged | not judged | RTL | met |
 | logic_route | at most 0 | 0 | not judged | not judged | routed logic, worse of the kit's slow and fast corners | met |
 | logic_setup_slack | at least 0 ns | 0.1553 | not judged | not judged | routed logic, worse of the kit's slow and fast corners | met |
@@ -73,11 +73,13 @@ tac_loop, boost_loop, noise and headroom simulate the core's schematic leaves, b
 break a loop inside the core, run .noise on single blocks or probe the core's devices. Every
 other testbench of signoff/bustac.toml simulates the extracted core. The flow testbench takes
 bustac_ctrl through the kit's stock OpenROAD flow (flow/) and reports the worse of its slow and
-fast corners with a 5% derate. The logic testbench (tests/rtl) runs bustac_ctrl around the
+fast corners with a 5% derate. The model testbench (benches/model.py) fits the parameters of the
+real-number model at each corner from block runs of the bias tree, the extracted core and the
+comparator, runs the model with bustac_ctrl in Icarus on 65,536 stratified hits in each range
+(benches/model_histogram.sv), and takes DNL and INL from the code histograms with
+bustac.linearity. Its mean bin width in range A is compared with a transistor bin width from two
+conversions of the same circuit. The logic testbench (tests/rtl) runs bustac_ctrl around the
 real-number model of bustac in Icarus and checks every code against the ideal code of its ramp.
-The model rows (dnl_a, inl_a, inl_b, model_agreement) are not built yet and stand in
-signoff/pending, with the other open items. The code that turns a code histogram into DNL and
-INL (bustac.linearity) is built and tested, and waits for the model bench.
 
 Further records, each run outside CI and written down with its run: the crossed corners of
 every block (doc/crossed_corners.rst), the comparator's offset over 30 mismatch samples
