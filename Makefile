@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 BENCHES := conversion conversion_b vref_memory bin_a bin_b ramp_linearity noise tac_loop
-BLOCK_BENCHES := bias_op tac_ramp ramp_source_op sampler_hold comparator ctrl_cosim
+BLOCK_BENCHES := bias_op tac_ramp ramp_source_op sampler_hold comparator ramp_gate ctrl_cosim
 
 .PHONY: all netlists core layout picture rtl conversion conversion_b_mismatch test test-python test-rtl signoff \
 	results readme $(BENCHES:%=bench-%) $(BLOCK_BENCHES:%=bench-%) crossed comparator-offset flow
