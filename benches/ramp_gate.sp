@@ -1,7 +1,7 @@
 ramp_gate: start delay, stop delay and their skew into the ramp source
 .param tck=6.25n tedge=60p
 .param tclear=10n thit=30.3n tsecond=36.1n tenable=40n tstop=45.75n tdrop=60n tend=70n
-.csparam tend={tend} stop_edge={tstop} logic_level={vdd_dig}
+.csparam tend={tend} stop_edge={tstop} tdrop_time={tdrop} logic_level={vdd_dig}
 .option method=gear reltol=1e-4
 
 vdd vdd 0 {vdd}
@@ -58,6 +58,12 @@ if (t_on > 0) & (t_off > t_on)
   end
 end
 
+* the clear of both flops, with the stop flop's clock high, must leave ramp_on low
+let glitch_mv = -1
+let clear_from = tdrop_time
+meas tran ramp_after_clear max v(ramp_on) from=$&clear_from to=$&tend
+let glitch_mv = ramp_after_clear * 1e3
+
 let start_ps = (t_on - t_hit) * 1e12
 let stop_ps = (t_off - t_stop) * 1e12
 let skew_ps = stop_ps - start_ps
@@ -68,8 +74,8 @@ if (t_hit < 0) | (t_on < t_hit) | (t_on > t_hit + 2n) | (t_stop < 0) | (t_off < 
   echo "ramp_gate: start or stop edge missing or outside its cycle"
   quit 1
 end
-if (t_q < t_hit) | (low_during > 0)
-  echo "ramp_gate: hit_q missing or ramp_on dropped at the second edge"
+if (t_q < t_hit) | (low_during > 0) | (glitch_mv < 0) | (glitch_mv > 0.2 * logic_level * 1e3)
+  echo "ramp_gate: hit_q missing, ramp_on dropped at the second edge or pulsed at the clear"
   quit 1
 end
 
@@ -77,5 +83,6 @@ echo start_ps = $&start_ps
 echo stop_ps = $&stop_ps
 echo skew_ps = $&skew_ps
 echo hit_q_ps = $&hit_q_ps
+echo glitch_mv = $&glitch_mv
 .endc
 .end

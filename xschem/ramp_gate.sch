@@ -8,6 +8,8 @@ T {ramp gate} 0 -260 0 0 0.4 0.4 {}
 T {start} 100 -130 0 0 0.3 0.3 {}
 T {stop} 100 180 0 0 0.3 0.3 {}
 T {D tied high, so a second detector edge cannot clear the flop} 100 50 0 0 0.2 0.2 {}
+T {both flops cleared by hit_clear_n. The clear turns the hit flop's Q_N at least
+two stages before the stop flop's Q, so ramp_on does not pulse} 100 400 0 0 0.2 0.2 {}
 T {equal clock buffers, so hit and clk160 reach their flops through the same delay} 100 360 0 0 0.2 0.2 {}
 T {hit flop Q_N and stop flop Q into one NOR. Both flops make the
 same transition. The start passes one inversion less but rises
