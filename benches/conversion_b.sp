@@ -1,10 +1,12 @@
 whole-circuit conversion, range B, hits near both ends
 .param range=1
-.param ramp1=12.7930n ramp2=37.2070n
+* hits at bin centres of codes 24 and 135, each at least 1.5 ns from an arm edge
+.param ramp1=14.1602n ramp2=35.8398n
 .param edge1=32 edge2=152
 .include benches/whole_circuit.inc
 .param tend={tclock+edge2*tck+(64/(range+1)*ramp2/tck+40)*tck}
 .csparam tend={tend} supply={vdd}
+.csparam intended1={tclock+edge1*tck} intended2={tclock+edge2*tck}
 .option method=gear reltol=1e-3
 
 vhit hit_source 0 pwl(0 0
@@ -18,16 +20,20 @@ set num_threads=1
 * iterations and leaves the codes about 0.8 LSB high, which moves the conversion time by 5 ns
 * (Simulation time, Tolerance)
 set xtrtol=7
-save v(clk) v(hit) v(ramp_on) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) i(vdd)
+save v(clk) v(hit) v(xdut.ramp_on) v(stop_en) v(xdut.xgate.stop_clock) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) i(vdd)
 * at ff_hot a step of up to 1 ns stopped the first rundown with 'timestep too small'; 0.3 ns costs nothing at tt
 tran 0.1n $&tend 0 0.3n
 let mid = logic_level / 2
 
 * hit 1
 meas tran hit1 when v(hit)=mid rise=1
-meas tran fall1 when v(ramp_on)=mid fall=1
+meas tran rise1 when v(xdut.ramp_on)=mid rise=1
+meas tran fall1 when v(xdut.ramp_on)=mid fall=1
 let before1 = fall1 - 3n
 meas tran stop1 when v(clk)=mid rise=1 td=$&before1
+meas tran enable1 when v(stop_en)=mid rise=1
+let ahead1 = enable1 - 3n
+meas tran sampled1 when v(xdut.xgate.stop_clock)=mid rise=1 td=$&ahead1
 meas tran done1 when v(valid)=mid rise=1
 let read1 = done1 + 1n
 meas tran valid1 find v(valid) at=$&read1
@@ -41,14 +47,26 @@ meas tran code1_6 find v(code6) at=$&read1
 meas tran code1_7 find v(code7) at=$&read1
 let ramp1 = stop1 - hit1
 let time1 = done1 - hit1
+let start1 = rise1 - hit1
+let skew1 = (fall1 - stop1) - start1
+let hold1 = enable1 - sampled1
+let missed1 = abs(stop1 - intended1)
+if missed1 > 1n
+  echo "conversion_b: hit 1 stopped on another clk160 edge than the intended one"
+  quit 1
+end
 echo "ramp1 = $&ramp1"
 echo "time1 = $&time1"
 
 * hit 2
 meas tran hit2 when v(hit)=mid rise=2
-meas tran fall2 when v(ramp_on)=mid fall=2
+meas tran rise2 when v(xdut.ramp_on)=mid rise=2
+meas tran fall2 when v(xdut.ramp_on)=mid fall=2
 let before2 = fall2 - 3n
 meas tran stop2 when v(clk)=mid rise=1 td=$&before2
+meas tran enable2 when v(stop_en)=mid rise=2
+let ahead2 = enable2 - 3n
+meas tran sampled2 when v(xdut.xgate.stop_clock)=mid rise=1 td=$&ahead2
 meas tran done2 when v(valid)=mid rise=2
 let read2 = done2 + 1n
 meas tran valid2 find v(valid) at=$&read2
@@ -62,8 +80,30 @@ meas tran code2_6 find v(code6) at=$&read2
 meas tran code2_7 find v(code7) at=$&read2
 let ramp2 = stop2 - hit2
 let time2 = done2 - hit2
+let start2 = rise2 - hit2
+let skew2 = (fall2 - stop2) - start2
+let hold2 = enable2 - sampled2
+let missed2 = abs(stop2 - intended2)
+if missed2 > 1n
+  echo "conversion_b: hit 2 stopped on another clk160 edge than the intended one"
+  quit 1
+end
 echo "ramp2 = $&ramp2"
 echo "time2 = $&time2"
+
+* start-to-stop skew from the pins to ramp_on, the larger of the two, and the stop flop's hold
+let skew = skew1
+if abs(skew2) > abs(skew)
+  let skew = skew2
+end
+let hold = hold1
+if hold2 < hold
+  let hold = hold2
+end
+let skew_ps = skew * 1e12
+let hold_ps = hold * 1e12
+echo "skew_ps = $&skew_ps"
+echo "hold_ps = $&hold_ps"
 
 * supply over the last, longest conversion
 meas tran charge integ i(vdd) from=$&hit2 to=$&done2

@@ -20,8 +20,9 @@ xenable stop_en enable_source vdd_dig 0 sg13g2_buf_2
 
 xdut vdd 0 hit clk160 hit_clear_n stop_en hit_q ramp_on ramp_gate
 
-* ramp_on into the ramp source with its units off, whose input inverter is the whole load
-cw_ramp_on ramp_on 0 10f
+* ramp_on into the ramp source with its units off, whose input inverter is its only device load, and
+* 24 fF of wire (10 fF between the leaves in bustac and 14 fF of the core's own track, extracted)
+cw_ramp_on ramp_on 0 24f
 vlevel vin 0 0.325
 xload vdd 0 vdd vdd vdd ramp_on vin ramp_source
 

@@ -15,7 +15,10 @@ T {hit flop Q_N and stop flop Q into one NOR. Both flops make the
 same transition. The start passes one inversion less but rises
 through the two series PMOS of the NOR, the stop passes the flop's
 own Q inverter and falls through one NMOS, so the two paths agree
-within about 10 ps at tt. Size 2 keeps the rise fast into the core.} 600 200 0 0 0.2 0.2 {}
+within about 10 ps at tt.} 600 200 0 0 0.2 0.2 {}
+T {the NOR drives only the buffer, whose rise and fall
+are alike, so the core's wire does not move the skew.
+NOR alone into 40 fF: -61 ps at tt} 720 90 0 0 0.2 0.2 {}
 T {hit_q is buffered from the hit flop's Q, off the start path} 600 -90 0 0 0.2 0.2 {}
 N 0 -220 80 -220 {lab=vdd}
 N 0 -190 80 -190 {lab=vss}
@@ -39,7 +42,8 @@ N 540 130 580 130 {lab=hit_flop_n}
 N 490 280 540 280 {lab=stop_flop}
 N 540 170 540 280 {lab=stop_flop}
 N 540 170 580 170 {lab=stop_flop}
-N 700 150 760 150 {lab=ramp_on}
+N 700 150 720 150 {lab=gate_out}
+N 800 150 860 150 {lab=ramp_on}
 N 490 300 510 300 {lab=#net1}
 C {iopin.sym} 0 -220 0 1 {name=p1 lab=vdd}
 C {iopin.sym} 0 -190 0 1 {name=p2 lab=vss}
@@ -48,7 +52,7 @@ C {ipin.sym} 100 240 0 0 {name=p4 lab=clk160}
 C {ipin.sym} 100 20 0 0 {name=p5 lab=hit_clear_n}
 C {ipin.sym} 100 300 0 0 {name=p6 lab=stop_en}
 C {opin.sym} 680 -20 0 0 {name=p7 lab=hit_q}
-C {opin.sym} 760 150 0 0 {name=p8 lab=ramp_on}
+C {opin.sym} 860 150 0 0 {name=p8 lab=ramp_on}
 C {lab_pin.sym} 80 -220 2 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 80 -190 2 0 {name=l2 lab=vss}
 C {lab_pin.sym} 280 320 0 0 {name=l3 lab=hit_clear_n}
@@ -66,3 +70,5 @@ C {sg13g2_stdcells/sg13g2_buf_1.sym} 560 -20 0 0 {name=XHITQ VDD=vdd VSS=vss pre
 C {sg13g2_stdcells/sg13g2_buf_1.sym} 220 240 0 0 {name=XSTOPBUF VDD=vdd VSS=vss prefix=sg13g2_ }
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 400 300 0 0 {name=XSTOP VDD=vdd VSS=vss prefix=sg13g2_ }
 C {sg13g2_stdcells/sg13g2_nor2_2.sym} 640 150 0 0 {name=XGATE VDD=vdd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_buf_2.sym} 760 150 0 0 {name=XDRIVE VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_wire.sym} 710 150 0 0 {name=l11 lab=gate_out}
