@@ -51,8 +51,8 @@ let start1 = rise1 - hit1
 let skew1 = (fall1 - stop1) - start1
 let hold1 = enable1 - sampled1
 let missed1 = abs(stop1 - intended1)
-if missed1 > 1n
-  echo "conversion_b: hit 1 stopped on another clk160 edge than the intended one"
+if (missed1 > 1n) | (start1 < 0) | (start1 > 2n)
+  echo "conversion_b: ramp 1 did not start on its hit or stopped on another clk160 edge than the intended one"
   quit 1
 end
 echo "ramp1 = $&ramp1"
@@ -84,12 +84,20 @@ let start2 = rise2 - hit2
 let skew2 = (fall2 - stop2) - start2
 let hold2 = enable2 - sampled2
 let missed2 = abs(stop2 - intended2)
-if missed2 > 1n
-  echo "conversion_b: hit 2 stopped on another clk160 edge than the intended one"
+if (missed2 > 1n) | (start2 < 0) | (start2 > 2n)
+  echo "conversion_b: ramp 2 did not start on its hit or stopped on another clk160 edge than the intended one"
   quit 1
 end
 echo "ramp2 = $&ramp2"
 echo "time2 = $&time2"
+
+* ramp_on stays low after the last ramp, through the reset that clears the hit flop
+let after_last = fall2 + 1n
+meas tran ramp_after max v(xdut.ramp_on) from=$&after_last to=$&tend
+if ramp_after > mid
+  echo "conversion_b: ramp_on rose again after the last ramp"
+  quit 1
+end
 
 * start-to-stop skew from the pins to ramp_on, the larger of the two, and the stop flop's hold
 let skew = skew1

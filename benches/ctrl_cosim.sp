@@ -1,6 +1,5 @@
 conversion-control logic in ngspice through d_cosim
 
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
 
 .param t_hit=241.3n
@@ -22,31 +21,46 @@ vcompare compare_source 0 pwl(0 0 1000n 0 1000.1n {vdd_dig})
 xcompare cmp_out compare_source vdd_dig 0 sg13g2_buf_1
 
 * bridges into and out of the logic
-abridge_in [clk rst_n hit range_b cmp_out] [d_clk d_rst_n d_hit d_range_b d_cmp_out] to_logic
+abridge_in [clk rst_n range_b hit_read cmp_out] [d_clk d_rst_n d_range_b d_hit_q d_cmp_out] to_logic
 .model to_logic adc_bridge in_low={vdd_dig / 2} in_high={vdd_dig / 2} rise_delay=1p fall_delay=1p
 
-adut [d_clk d_rst_n d_hit d_range_b d_cmp_out]
-+ [d_ramp_on d_rst_tac d_smp d_rd d_clk_cmp d_range_q
+adut [d_clk d_rst_n d_range_b d_hit_q d_cmp_out]
++ [d_hit_clear_n_rtl d_stop_en_rtl d_rst_tac_rtl d_smp_rtl d_rd_rtl d_clk_cmp_rtl d_range_q
 +  d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_valid d_busy] control
-.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bustac_ctrl.vvp"]
+.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bustac_ctrl.vvp"] delay=1p
 
-abridge_out [d_ramp_on d_rst_tac d_smp d_rd d_clk_cmp d_valid]
-+ [ramp_raw rst_raw smp_raw rd_raw clk_cmp_raw valid_raw] to_analog
+* registered outputs after the kit flop's least clock-to-output delay, clk_cmp after the clock gate
+adelay_clear d_hit_clear_n_rtl d_hit_clear_n flop_output
+adelay_stop d_stop_en_rtl d_stop_en flop_output
+adelay_rst d_rst_tac_rtl d_rst_tac flop_output
+adelay_smp d_smp_rtl d_smp flop_output
+adelay_rd d_rd_rtl d_rd flop_output
+adelay_clk d_clk_cmp_rtl d_clk_cmp gate_output
+.model flop_output d_buffer rise_delay=130p fall_delay=130p
+.model gate_output d_buffer rise_delay=50p fall_delay=50p
+
+abridge_out [d_hit_clear_n d_stop_en d_rst_tac d_smp d_rd d_clk_cmp d_valid]
++ [clear_raw stop_raw rst_raw smp_raw rd_raw clk_cmp_raw valid_raw] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd_dig} t_rise=30p t_fall=30p
 
 * each output drives its pin through a kit buffer, loaded like the leaf input inverter
-xbuf_ramp ramp_on ramp_raw vdd_dig 0 sg13g2_buf_2
+xbuf_clear hit_clear_n clear_raw vdd_dig 0 sg13g2_buf_2
+xbuf_stop stop_en stop_raw vdd_dig 0 sg13g2_buf_2
 xbuf_rst rst_tac rst_raw vdd_dig 0 sg13g2_buf_2
 xbuf_smp smp smp_raw vdd_dig 0 sg13g2_buf_2
 xbuf_rd rd rd_raw vdd_dig 0 sg13g2_buf_2
 xbuf_clk clk_cmp clk_cmp_raw vdd_dig 0 sg13g2_buf_2
 xbuf_valid valid valid_raw vdd_dig 0 sg13g2_buf_2
-xload_ramp ramp_load ramp_on vdd_dig 0 sg13g2_inv_1
 xload_rst rst_load rst_tac vdd_dig 0 sg13g2_inv_1
 xload_smp smp_load smp vdd_dig 0 sg13g2_inv_1
 xload_rd rd_load rd vdd_dig 0 sg13g2_inv_1
 xload_clk clk_load clk_cmp vdd_dig 0 sg13g2_inv_1
 xload_valid valid_load valid vdd_dig 0 sg13g2_inv_1
+
+* the ramp gate of kit cells, its ramp_on loaded like the ramp source's input inverter
+xgate vdd_dig 0 hit clk hit_clear_n stop_en hit_q ramp_on ramp_gate
+xload_ramp ramp_load ramp_on vdd_dig 0 sg13g2_inv_1
+xhit_read hit_read hit_q vdd_dig 0 sg13g2_buf_1
 
 .control
 set num_threads=1
@@ -55,7 +69,7 @@ tran 10p 1200n
 meas tran supply find v(vdd_dig) at=10n
 let half = supply / 2
 
-* ramp width against the time from the hit to the stop edge, both at the logic's pins
+* ramp width against the time from the hit to the stop edge, both at the pins
 let ramp_ns = -1
 let expected_ns = -1
 let t_on = -1

@@ -60,8 +60,8 @@ let start1 = rise1 - hit1
 let skew1 = (fall1 - stop1) - start1
 let hold1 = enable1 - sampled1
 let missed1 = abs(stop1 - intended1)
-if missed1 > 1n
-  echo "vref_memory: hit 1 stopped on another clk160 edge than the intended one"
+if (missed1 > 1n) | (start1 < 0) | (start1 > 2n)
+  echo "vref_memory: ramp 1 did not start on its hit or stopped on another clk160 edge than the intended one"
   quit 1
 end
 echo "ramp1 = $&ramp1"
@@ -97,8 +97,8 @@ let start2 = rise2 - hit2
 let skew2 = (fall2 - stop2) - start2
 let hold2 = enable2 - sampled2
 let missed2 = abs(stop2 - intended2)
-if missed2 > 1n
-  echo "vref_memory: hit 2 stopped on another clk160 edge than the intended one"
+if (missed2 > 1n) | (start2 < 0) | (start2 > 2n)
+  echo "vref_memory: ramp 2 did not start on its hit or stopped on another clk160 edge than the intended one"
   quit 1
 end
 echo "ramp2 = $&ramp2"
@@ -134,8 +134,8 @@ let start3 = rise3 - hit3
 let skew3 = (fall3 - stop3) - start3
 let hold3 = enable3 - sampled3
 let missed3 = abs(stop3 - intended3)
-if missed3 > 1n
-  echo "vref_memory: hit 3 stopped on another clk160 edge than the intended one"
+if (missed3 > 1n) | (start3 < 0) | (start3 > 2n)
+  echo "vref_memory: ramp 3 did not start on its hit or stopped on another clk160 edge than the intended one"
   quit 1
 end
 echo "ramp3 = $&ramp3"
@@ -171,13 +171,21 @@ let start4 = rise4 - hit4
 let skew4 = (fall4 - stop4) - start4
 let hold4 = enable4 - sampled4
 let missed4 = abs(stop4 - intended4)
-if missed4 > 1n
-  echo "vref_memory: hit 4 stopped on another clk160 edge than the intended one"
+if (missed4 > 1n) | (start4 < 0) | (start4 > 2n)
+  echo "vref_memory: ramp 4 did not start on its hit or stopped on another clk160 edge than the intended one"
   quit 1
 end
 echo "ramp4 = $&ramp4"
 echo "width4 = $&width4"
 echo "time4 = $&time4"
+
+* ramp_on stays low after the last ramp, through the reset that clears the hit flop
+let after_last = fall4 + 1n
+meas tran ramp_after max v(xdut.ramp_on) from=$&after_last to=$&tend
+if ramp_after > mid
+  echo "vref_memory: ramp_on rose again after the last ramp"
+  quit 1
+end
 
 * the stop flop's hold, the least of the four
 let hold = hold1

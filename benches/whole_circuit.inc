@@ -35,13 +35,14 @@ abridge_in [clk rst_n range_b hit_read cmp_read power_source] [d_clk d_rst_n d_r
 alogic [d_clk d_rst_n d_range_b d_hit_q d_cmp_out]
 + [d_hit_clear_n_rtl d_stop_en_rtl d_rst_tac_rtl d_smp_rtl d_rd_rtl d_clk_cmp_rtl d_range_q_rtl
 +  d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_valid d_busy] control
-.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bustac_ctrl.vvp"]
+.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bustac_ctrl.vvp"] delay=1p
 
 * The RTL changes its outputs at the clock edge itself, while the stop flop in bustac samples
-* stop_en one kit buffer after clk160, so stop_en would race its own sampling edge. Each registered
-* output is delayed by 130 ps, the kit flop's clock-to-output delay into a light load in the fast
-* liberty, the least and so the worst for hold. clk_cmp leaves the clock gate, an AND gate, after
-* 50 ps.
+* stop_en one kit buffer after clk160, so stop_en would race its own sampling edge. d_cosim delays
+* its outputs by 1 ns unless told otherwise, which hid the race, so it is set to 1 ps above and each
+* registered output is delayed by 130 ps here, the kit flop's clock-to-output delay into a light
+* load in the fast liberty, the least and so the worst for hold. clk_cmp leaves the clock gate, an
+* AND gate, after 50 ps.
 adelay_clear d_hit_clear_n_rtl d_hit_clear_n flop_output
 adelay_stop d_stop_en_rtl d_stop_en flop_output
 adelay_rst d_rst_tac_rtl d_rst_tac flop_output

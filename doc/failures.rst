@@ -156,6 +156,24 @@ Decision near the trip at tt and ff_hot
    1.14 and 0.55 ns. The rundown stops at the first rise, so the toggling after it costs no count,
    but its cause and the decision time at those corners with the first-rise trip are open.
 
+Ramp gate
+---------
+
+From ramp_gate, and from bin_a and conversion where named.
+
+Stop flop without a clear
+   With its reset tied high, the stop flop's latches had no defined state at the operating point,
+   and ramp_gate stopped at ss_cold with 'timestep too small' before the transient began. Both
+   flops are now cleared by hit_clear_n. The clear turns the hit flop's Q_N at least two stages
+   before the stop flop's Q, so ramp_on stays low through it (0.2 mV at the three corners).
+
+Skew from the core's wire
+   The NOR that forms ramp_on first drove the core directly. On the extracted core's ramp_on track
+   its rise through two series PMOS slowed more than its fall, so the start came 31 ps after the
+   stop at tt (conversion) and bin_a read every ramp 33 ps short. The NOR now drives a kit buffer,
+   whose rise and fall are alike, and the leaf's skew into the same load is -1.4, -2.9 and
+   +0.3 ps at tt, ss_cold and ff_hot.
+
 Core layout
 -----------
 
@@ -346,3 +364,16 @@ Results label run as a command
    make results wrote its run label inside double quotes in the recipe, so a label naming
    `.ci/run` in backquotes started CI in the working tree. The label now reaches the recipe
    through the environment and is printed with printf.
+
+Logic output delay hidden in d_cosim
+   d_cosim delays its outputs by 1 ns unless a delay is given, so the whole-circuit testbenches
+   had run every logic output 1 ns after its clock edge. Once the stop flop sat in bustac, that
+   delay hid the race between stop_en and the clk160 edge that samples it. d_cosim now runs with
+   1 ps, and each registered output passes a 130 ps digital delay (the kit flop's least
+   clock-to-output delay) and clk_cmp a 50 ps one. The testbenches print the stop flop's hold
+   margin (hold_ps) and stop with an error when a ramp ends on any other clk160 edge than the
+   intended one.
+
+Fine steps in the ramp gate testbench
+   With steps of 2 ps the transient of ramp_gate stopped at tt with 'timestep too small' at the
+   supply of the pin buffers at a clock edge. Steps of 10 ps, at most 50 ps, let it run.

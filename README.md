@@ -164,7 +164,7 @@ signoff/), as CI runs them:
 
 | folder | content |
 |---|---|
-| xschem/ | leaf blocks as xschem schematics: bias, ramp_source, tac, sampler, comparator |
+| xschem/ | leaf blocks as xschem schematics: ramp_gate, bias, ramp_source, tac, sampler, comparator |
 | layout/ | the Magic Tcl script that draws the core, and the script of its picture |
 | spice/ | hand-written levels above the leaves: core (ramp source, integrator, sampler) and bustac |
 | rtl/ | the conversion-control logic, bustac_ctrl |
