@@ -136,12 +136,11 @@ Three more cases were found by reading the plan and the specification, without s
        the clock tree, stop flop and output gate. One LSB is about one gate delay, so a routed stop
        path 0.4 ns longer than the start path shifts every range A code by 4 and every range B
        code by 2, and no row sees it.
-     - ramp_on is one AND gate of the hit flop and the stop flop, with no inverter on either path,
-       so in the RTL both edges pass one flop and one gate. The routed paths are not built yet:
-       matched hand-placed cells and a limit on their post-route delay difference at each corner,
-       with the extracted delays in the conversion testbench, stay open.
-     - ctrl_cosim (ramp width against the hit-to-stop time: 5.3 ps at tt, 13.5 ps at ss_cold,
-       2.4 ps at ff_hot through the kit buffers). Open item logic_start_stop_skew.
+     - ramp_on is formed inside bustac by the ramp_gate leaf of kit cells (R15 to R17): two equal
+       flops behind equal clock buffers, one NOR and one buffer, so neither edge passes the routed
+       logic, and every whole-circuit testbench simulates both paths on transistors.
+     - ramp_gate (start-to-stop skew -1.4, -2.9 and +0.3 ps at tt, ss_cold and ff_hot into the
+       core's load), and the skew from the pins in conversion (skew_ps) at every corner.
    * - 2
      - After an idle range change the next hit was converted in the old range and marked valid,
        because range_q was latched only at the next re-arm.
@@ -162,9 +161,8 @@ Review of the changes after the first circuit
 ---------------------------------------------
 
 The changes that the first circuit forced were reviewed once more against the plan. R15 to R17
-belong to the start and stop edges (the ramp_gate leaf of kit cells), which are not built yet, so
-their fixes are not in the design and they stand open in signoff/pending under
-logic_start_stop_skew.
+belong to the start and stop edges, which the ramp_gate leaf of kit cells inside bustac now forms.
+Their figures are from `signoff sim` runs of commit ce5a369, with the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -181,13 +179,19 @@ logic_start_stop_skew.
        flop is still set, so ramp_on rises again and C0 tracks 18.75 ns of extra ramp.
      - stop_en stays high until hit_clear_n has cleared the hit flop, and falls at least one
        cycle before hit_clear_n rises.
-     - Not built yet. The logic still forms ramp_on from its own hit and stop flops.
+     - conversion at tt and ss_cold, conversion_b at tt and vref_memory at ss_cold. Each stops
+       with an error when a ramp does not start on its hit, ends on another clk160 edge than the
+       intended one, or when ramp_on rises after the last ramp. stop_en reaches the stop flop
+       150 ps after the clk160 edge that samples it at tt (148 ps at ss_cold), with the logic's
+       outputs delayed by a kit flop's least clock-to-output delay (hold_ps).
    * - R16
      - serious
      - A hit flop with D = hit_en clocks in 0 on a second detector edge 4 ns after the arm edge,
        so a 9.25 ns ramp lasts 7.0 ns and a wrong code comes out valid.
      - D tied high, and hits refused by holding hit_clear_n low.
-     - Not built yet.
+     - conversion at tt and ss_cold: a second detector edge 4 ns after the arm edge of hit 2,
+       inside its 12.55 ns ramp, leaves ramp_on high (at least 1.199 V of 1.2 V at tt), and hit 2
+       reads 79 at tt (78 at ss_cold) with the same error as hit 3, which has no second edge.
    * - R17
      - serious
      - hit_q reaches the arm flop 0.45 to 0.8 ns after the hit, so a hit just before its arm
@@ -195,7 +199,13 @@ logic_start_stop_skew.
        gain error.
      - The delay budgeted in the T span and the count, test hits at least 1.5 ns from an arm
        edge, whole-circuit bin widths over at least 100 codes.
-     - Not built yet.
+     - ramp_gate at three corners: the hit reaches hit_q after 355, 570 and 247 ps (tt, ss_cold,
+       ff_hot), and the start and stop paths differ by -1.4, -2.9 and +0.3 ps into the core's
+       load. conversion: hits at the centres of codes 31, 80 and 128, each at least 1.5 ns from an
+       arm edge, which spans 96 codes, the widest that the 1.5 ns allows in range A. They read 31,
+       79 and 127 at tt (1.02 LSB, conversion_lsb 98.67 ps) and 30, 78 and 126 at ss_cold
+       (2.05 LSB, 98.68 ps), judged against T from the hit pin to the clk160 pin. The skew from
+       the pins to ramp_on is -3.0 ps at tt and -9.6 ps at ss_cold (skew_ps).
    * - R18
      - serious
      - An RC filter on vref with a corner well below 1 / 1.2 us takes 14 us or more to settle

@@ -74,9 +74,9 @@ ramp that changes by 5 ps moves a code. The logic forms ramp_on from the hit and
 the XSPICE bridge sees them, and the bridge reports a crossing at the first time point after it:
 with trtol 1 the ramp_on pulses came out 4.5, 4.0 and 7.0 ps longer than the stimulus, and with
 xtrtol 7 5.4, 5.6 and 12 ps shorter, so the codes of hits at a code edge move between the two
-settings. This error of the bridge stays under 0.13 LSB either way, and it leaves the ramp once
-ramp_on is formed on transistors from the hit and clock pins (the ramp_gate of the plan, not built
-yet). A larger error of xtrtol 7, about 0.8 LSB on every ramp, is in the next section, and it
+settings. This error of the bridge stays under 0.13 LSB either way. ramp_on is now formed on
+transistors from the hit and clock pins by the ramp_gate leaf, so the bridge no longer times the
+ramp. A larger error of xtrtol 7, about 0.8 LSB on every ramp, is in the next section, and it
 decides the setting of the conversion testbench. trap saved only a further 5% of iterations in the
 whole-circuit testbenches.
 
