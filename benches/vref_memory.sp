@@ -4,7 +4,7 @@ whole-circuit conversion, range A, the shortest hit after a short one and after 
 * The short hits sit at the centre of code 31 and the long one of code 127, the widest that keeps
 * every hit 1.5 ns from an arm edge with an even count between them. The short hits come seven
 * cycles after their re-arm, so both see the same vref recovery time.
-.param edge1=29 edge2=139 edge3=225 edge4=431
+.param edge1=29 edge2=139 edge3=253 edge4=459
 .include benches/whole_circuit.inc
 .param tend={tclock+edge4*tck+(64/(range+1)*ramp4/tck+40)*tck}
 .csparam tend={tend} supply={vdd}

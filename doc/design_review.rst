@@ -162,7 +162,8 @@ Review of the changes after the first circuit
 
 The changes that the first circuit forced were reviewed once more against the plan. R15 to R17
 belong to the start and stop edges, which the ramp_gate leaf of kit cells inside bustac now forms.
-Their figures are from `signoff sim` runs of commit ce5a369, with the extracted core.
+Their figures are from `signoff sim` runs of the testbenches at the commit that added these
+rows, with the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -179,11 +180,12 @@ Their figures are from `signoff sim` runs of commit ce5a369, with the extracted 
        flop is still set, so ramp_on rises again and C0 tracks 18.75 ns of extra ramp.
      - stop_en stays high until hit_clear_n has cleared the hit flop, and falls at least one
        cycle before hit_clear_n rises.
-     - conversion at tt and ss_cold, conversion_b at tt and vref_memory at ss_cold. Each stops
-       with an error when a ramp does not start on its hit, ends on another clk160 edge than the
-       intended one, or when ramp_on rises after the last ramp. stop_en reaches the stop flop
-       150 ps after the clk160 edge that samples it at tt (148 ps at ss_cold), with the logic's
-       outputs delayed by a kit flop's least clock-to-output delay (hold_ps).
+     - conversion at tt, ss_cold and ff_hot, conversion_b at tt and vref_memory at ss_cold. Each
+       stops with an error when a ramp does not start on its hit or ends on another clk160 edge
+       than the intended one, or when ramp_on rises after the last ramp, and ramp_on stayed under
+       0.5 mV after the last ramp in every run. stop_en reaches the stop flop 142 to 150 ps after
+       the clk160 edge that samples it (hold_ps), with the logic's outputs delayed by a kit flop's
+       least clock-to-output delay.
    * - R16
      - serious
      - A hit flop with D = hit_en clocks in 0 on a second detector edge 4 ns after the arm edge,
@@ -204,8 +206,10 @@ Their figures are from `signoff sim` runs of commit ce5a369, with the extracted 
        load. conversion: hits at the centres of codes 31, 80 and 128, each at least 1.5 ns from an
        arm edge, which spans 96 codes, the widest that the 1.5 ns allows in range A. They read 31,
        79 and 127 at tt (1.02 LSB, conversion_lsb 98.67 ps) and 30, 78 and 126 at ss_cold
-       (2.05 LSB, 98.68 ps), judged against T from the hit pin to the clk160 pin. The skew from
-       the pins to ramp_on is -3.0 ps at tt and -9.6 ps at ss_cold (skew_ps).
+       (2.05 LSB, 98.68 ps) and 32, 80 and 128 at ff_hot (0.97 LSB, 98.68 ps), judged against T
+       from the hit pin to the clk160 pin. The skew from the pins to ramp_on is -3.0, -9.6 and
+       -2.0 ps at tt, ss_cold and ff_hot (skew_ps). conversion_b places its hits at codes 24 and
+       135 and reads 25 and 135 at tt.
    * - R18
      - serious
      - An RC filter on vref with a corner well below 1 / 1.2 us takes 14 us or more to settle
