@@ -11,15 +11,21 @@ cycles are counted. The restore takes 64 T, so one count is 6.25 ns / 64 = 97.7 
 ratio of only 16:1. In range B half of the fast units are switched off and one count is 195.3 ps.
 
 ```
- iref  range_q                                      hit   clk160  range_b
-   |     |                                            |     |       |
- +-v-----v-+ vbp, vbp_hi +-------------+        +-----v-----v-------v--+
+                           hit   clk160
+                            |      |
+                      +-----v------v-------+ hit_q               range_b
+                      |      ramp_gate     |------------------+     |
+                      |     (kit cells)    |<-----------+     |     |
+                      +--------+-----------+ hit_clear_n|     |     |
+ iref  range_q                 | ramp_on     stop_en    |     |     |
+   |     |                     |                        |     |     |
+ +-v-----v-+ vbp, vbp_hi +------v------+        +-------+-----v-----v--+
  |  bias   |------------>| ramp_source |        |     bustac_ctrl      |--> code[7:0], valid, busy
  |         | vbpc        +------+------+        |   (SystemVerilog)    |
  |         |                    | I_F into vin  +--+-----+-----+----+--+
  |         | vbnc, vbpl, +------v------+ vout      |     |     |    ^ cmp_out
- |         | vbplc  ---->|     tac     |----+   ramp_on  smp   rd   |
- |         |             +------^------+    |      rst_tac    clk_cmp
+ |         | vbplc  ---->|     tac     |----+   rst_tac  smp   rd   |
+ |         |             +------^------+    |                 clk_cmp
  |         | vref               |rst_tac    |                  |    |
  |         |-----+       +------+------+    | v0     +---------v----+---+
  |         |     +------>|   sampler   |<---+------->|   comparator   |
