@@ -236,6 +236,32 @@ Codes low on the extracted core
    the intercept to 1.8 LSB at ss_cold on the extracted core (two-ramp runs of ramp_linearity's
    deck).
 
+Control logic
+-------------
+
+From the logic testbench around the real-number model.
+
+Saturated range B conversion over 1.4 us
+   A conversion whose comparator never fired counted on to 212, one count past the last valid
+   one, so after a range B ramp of 37.95 ns it ended 1406.7 ns after the hit. The count now ends
+   at 210 whether or not a decision came, which leaves 6.25 ns for the hit delay after the longest
+   range B ramp.
+
+Hit converted in the old range
+   The logic refused a range request at its refresh decision, which follows the arm edge, so a
+   hit that came with busy already high but before the arm edge was armed and converted in the
+   old range with valid high. Changed from range B to A 1 ns after a clk edge at clk40 phase 0 or
+   3, a hit three cycles later was converted in range B. A range request now refuses at the arm
+   edge itself, where armed is always low, so the hit flop is cleared before any hit is armed.
+
+Long path from hit_q into the arm flop
+   The arm flop's input was written as a branch of the sequencer, so synthesis put hit_q three
+   gates ahead of it (0.43 ns and a 0.19 ns setup time at the flow's slow corner, and 0.56 ns once
+   a range request was refused at the arm edge), and that delay adds to the hit delay in every
+   code. The flop now has its own process with hit_q in a single
+   AND-OR term, and hit_q reaches it in 0.38 ns and a 0.20 ns setup time at the slow corner. The
+   flow's constraints hold the path to 1 ns.
+
 Testbenches
 -----------
 
