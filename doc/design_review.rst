@@ -166,7 +166,8 @@ Review of the changes after the first circuit
 The changes that the first circuit forced were reviewed once more against the plan. R15 to R17
 belong to the start and stop edges, which the ramp_gate leaf of kit cells inside bustac now forms.
 Their figures are from `signoff sim` runs of commit ce5a369 with the extracted core, and
-vref_memory ran with the hit times of the commit that follows it.
+vref_memory ran with the hit times of the commit that follows it. conversion and conversion_b
+at tt gave the same figures again with the logic of commit 05493bc.
 
 .. list-table::
    :header-rows: 1
