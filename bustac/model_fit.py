@@ -95,8 +95,9 @@ def parameters(values, rundown_columns):
 
     The operating points hold v0 at the middle of the held levels, where the ramp time is T_mid, so
     their current ratio is the local gain there. The model's equation takes r_C r_I as the gain at
-    T = 0 and grows it by 1 + 2 a T, so each current ratio is divided by 1 + 2 a T_mid, with T_mid
-    doubled in range B, whose half current takes twice as long to reach the same level.
+    T = 0 and grows it by 1 + 2 a T, so each current ratio is divided by 1 + 2 a T_mid. The bow follows
+    the swing, so the model bends range B by a r_I,B / r_I,A per ns, and its half current reaches the
+    middle level in twice the time, which leaves the same divisor in both ranges.
     """
     count = int(measure.need(values, "ramps")[0])
     ramps = [value * 1e9 for value in measure.need(values, *(f"ramp{index}" for index in range(1, count + 1)))]
@@ -113,13 +114,11 @@ def parameters(values, rundown_columns):
     mid_a = ratio("r_I in range A", fast_a, slow_a)
     mid_b = ratio("r_I in range B", fast_b, slow_b)
     middle = (ramps[0] + ramps[-1]) / 2
-    middle_b = middle * mid_a / mid_b
-    for time_ns in (middle, middle_b):
-        if not 0.5 < 1 + 2 * bend * time_ns < 2:
-            raise MeasureError(f"the curvature {bend:.3g} per ns bends the gain at {time_ns:.3g} ns by more than 2 times")
+    if not 0.5 < 1 + 2 * bend * middle < 2:
+        raise MeasureError(f"the curvature {bend:.3g} per ns bends the gain at {middle:.3g} ns by more than 2 times")
     return {
         "CURRENT_RATIO_A": mid_a / (1 + 2 * bend * middle),
-        "CURRENT_RATIO_B": mid_b / (1 + 2 * bend * middle_b),
+        "CURRENT_RATIO_B": mid_b / (1 + 2 * bend * middle),
         "CAP_RATIO": ratio("r_C", hold_cap, feedback_cap),
         "CURVATURE": bend,
         "OFFSET": offset,

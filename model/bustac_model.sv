@@ -8,7 +8,8 @@ module bustac_model #(
     parameter real CURRENT_RATIO_B = 8.0,
     // r_C = C0 / CF, with the capacitance on v0 and vin
     parameter real CAP_RATIO = 4.0,
-    // a in V = I_F T (1 + a T) / CF, per ns
+    // a in V = I_F T (1 + a T) / CF, per ns in range A; the bow follows the swing, so range B bends at
+    // a r_I,B / r_I,A per ns
     parameter real CURVATURE = 0.0,
     // V_OS, v0 - vref at the trip point
     parameter real OFFSET = 0.0,
@@ -63,7 +64,7 @@ module bustac_model #(
     function automatic real ramp_depth(input real time_ns);
         real ratio;
         ratio = range_q ? CURRENT_RATIO_B : CURRENT_RATIO_A;
-        return ratio * CAP_RATIO * RESTORE_SLOPE * time_ns * (1.0 + CURVATURE * time_ns);
+        return ratio * CAP_RATIO * RESTORE_SLOPE * time_ns * (1.0 + CURVATURE * ratio / CURRENT_RATIO_A * time_ns);
     endfunction
 
     // sampler: C0 follows vout while smp is high and is restored by I_S while rd is high

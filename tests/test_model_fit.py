@@ -94,7 +94,8 @@ def test_parameters_from_block_values():
     assert fit["middle_ns"] == pytest.approx(middle)
     assert (fit["ratio_mid_a"], fit["ratio_mid_b"]) == (pytest.approx(16.0), pytest.approx(8.0))
     assert params["CURRENT_RATIO_A"] * (1 + 2 * params["CURVATURE"] * middle) == pytest.approx(16.0, rel=1e-9)
-    assert params["CURRENT_RATIO_B"] * (1 + 4 * params["CURVATURE"] * middle) == pytest.approx(8.0, rel=1e-9)
+    # range B bends at half the rate per ns and reaches the middle level in twice the time
+    assert params["CURRENT_RATIO_B"] * (1 + 2 * params["CURVATURE"] * middle) == pytest.approx(8.0, rel=1e-9)
     assert params["CURRENT_RATIO_A"] == pytest.approx(16.0 / (1 + 2 * BEND * middle), rel=1e-5)
     assert params["CAP_RATIO"] == pytest.approx(4.0)
     assert params["CURVATURE"] == pytest.approx(BEND, rel=1e-3)
