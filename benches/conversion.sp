@@ -1,7 +1,8 @@
 whole-circuit conversion, range A, three hits
 .param range=0
-* hits at bin centres of codes 31, 80 and 128, each at least 1.5 ns from an arm edge
-.param ramp1=7.7637n ramp2=12.5488n ramp3=17.2363n
+* hits at bin centres of codes 31, 80 and 140; the first two sit at least 1.5 ns from an arm edge, and
+* the full-scale hit 0.34 ns after one, which its hit_q can only miss, so the codes span 109 bins
+.param ramp1=7.7637n ramp2=12.5488n ramp3=18.4082n
 .param edge1=29 edge2=151 edge3=321
 .include benches/whole_circuit.inc
 .param tend={tclock+edge3*tck+(64/(range+1)*ramp3/tck+40)*tck}

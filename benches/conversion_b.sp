@@ -1,7 +1,8 @@
 whole-circuit conversion, range B, hits near both ends
 .param range=1
-* hits at bin centres of codes 24 and 135, each at least 1.5 ns from an arm edge
-.param ramp1=14.1602n ramp2=35.8398n
+* hits at bin centres of codes 24 and 141; the first sits at least 1.5 ns from an arm edge, and the
+* full-scale hit 0.49 ns after one, which its hit_q can only miss
+.param ramp1=14.1602n ramp2=37.0117n
 .param edge1=32 edge2=152
 .include benches/whole_circuit.inc
 .param tend={tclock+edge2*tck+(64/(range+1)*ramp2/tck+40)*tck}

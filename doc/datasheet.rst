@@ -130,7 +130,7 @@ Logic bustac_ctrl, clocked by clk (160 MHz):
      - high while code holds a converted value
    * - busy
      - output
-     - high while a hit would be refused
+     - a hit while busy is low is converted, and a hit while it is high may be refused
 
 Conversion sequence
 -------------------
@@ -138,9 +138,11 @@ Conversion sequence
 The stop edge is the first clk80 rising edge after a clk80 falling edge (the arm edge) that
 follows the hit, and in range B the first clk40 rising edge after a clk40 falling edge. clk80
 and clk40 are divided from clk160 in the logic. The arm flop samples hit_q on the arm edge and
-has one clk160 period to resolve. hit_q reaches it a delay d after the hit (about 0.45 ns at tt
-and 0.8 ns at ss_cold), so T spans 6.25 + d to 18.75 + d ns in range A and 12.5 + d to
-37.5 + d ns in range B. Cycles c0, c1 and so on are clk160 rising edges after the stop edge.
+has one clk160 period to resolve. hit_q reaches it a delay d after the hit, the ramp gate's own
+delay from hit to hit_q (0.36 ns at tt, 0.57 ns at ss_cold and 0.25 ns at ff_hot in its block
+testbench) plus the logic's path into the arm flop with its setup time (0.58 ns at the flow's
+slow corner). T therefore spans 6.25 + d to 18.75 + d ns in range A and 12.5 + d to 37.5 + d ns
+in range B. Cycles c0, c1 and so on are clk160 rising edges after the stop edge.
 
 .. list-table::
    :header-rows: 1
