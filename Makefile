@@ -140,7 +140,7 @@ results:
 	  cp $(RESULTS_RUN)/$$name/spec/values.csv doc/results/$$name.values.csv || exit 1; done
 	for corner in $(DATASHEET_CORNERS); do mkdir -p doc/results/model/$$corner; \
 	  cp $(RESULTS_SPEC)/model/$$corner/histogram_a.txt $(RESULTS_SPEC)/model/$$corner/histogram_b.txt \
-	    $(RESULTS_SPEC)/model/$$corner/parameters.txt doc/results/model/$$corner/ || exit 1; \
+	    $(RESULTS_SPEC)/model/$$corner/model_parameters.txt doc/results/model/$$corner/ || exit 1; \
 	  cp $(RESULTS_SPEC)/noise/$$corner/run.log doc/results/noise_$$corner.log || exit 1; done
 	cp $(RESULTS_SPEC)/conversion/tt/post.log doc/results/conversion_tt.log
 	cp $(RESULTS_SPEC)/conversion_b/tt/post.log doc/results/conversion_b_tt.log

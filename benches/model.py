@@ -365,8 +365,8 @@ def main():
         for range_name in ("a", "b"):
             counts = model_fit.histogram(folder, params, range_name, HITS, SEED)
             clock.lap(f"icarus_{range_name}")
-            first, last = model_fit.FIRST_CODE[range_name], model_fit.LAST_CODE[range_name]
-            model_fit.covered(counts, first, last)
+            first, last = model_fit.code_range(counts)
+            figures[f"first_{range_name}_code"], figures[f"last_{range_name}_code"] = first, last
             result = linearity.linearity(counts, first, last)
             figures[f"dnl_{range_name}_lsb"] = abs(result["dnl_lsb"])
             figures[f"inl_{range_name}_lsb"] = abs(result["inl_lsb"])

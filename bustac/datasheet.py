@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import linearity, results
+from . import linearity, model_fit, results
 from .measure import MeasureError
 
 CORNERS = results.CORNERS
@@ -108,13 +108,9 @@ def transfer(counts, first, last, range_name):
 
 
 def histogram_range(folder, range_name):
-    path = folder / f"histogram_{range_name}.txt"
-    counts = linearity.read_histogram(path.read_text())
-    header = path.read_text().splitlines()[0] if path.read_text().strip() else ""
-    match = re.search(r"first\s+(\d+)\s+last\s+(\d+)", header)
-    if not match:
-        raise DatasheetError(f"{path} names no first and last code on its first line")
-    return counts, int(match[1]), int(match[2])
+    counts = linearity.read_histogram((folder / f"histogram_{range_name}.txt").read_text())
+    first, last = model_fit.code_range(counts)
+    return counts, first, last
 
 
 def plots(data, out):

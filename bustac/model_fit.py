@@ -11,10 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 TOP = "model_histogram"
 SOURCES = ["benches/model_histogram.sv", "rtl/bustac_ctrl.sv", "model/bustac_model.sv"]
 
-# the ideal model fills codes 21 to 147 (range A) and 19 to 145 (range B) in whole; the guard of 3 and 5
-# codes holds the ends that a 2% gain error and a 1 mV offset move by about 2 and 4.5 codes
-FIRST_CODE = {"a": 24, "b": 22}
-LAST_CODE = {"a": 142, "b": 140}
+# a range narrower than this has lost most of its gain, and its DNL and INL mean nothing
+LEAST_CODES = 100
 WINDOW_NS = {"a": 2 * measure.TCK_NS, "b": 4 * measure.TCK_NS}
 
 
@@ -148,15 +146,19 @@ def histogram(folder, params, range_name, hits, seed=1):
     return linearity.read_histogram(path.read_text())
 
 
-def covered(counts, first, last):
-    """Checks that the arrivals cover every code from first to last in whole.
+def code_range(counts):
+    """First and last code that the arrivals cover in whole: the occupied span less its two end codes.
 
-    A code at either end of the covered span is only partly covered, so the codes just outside the
-    range must hold arrivals too.
+    The end codes of the span are covered only in part, wherever the gain and the offset place them,
+    and the saturation code is no part of a range.
     """
-    for code in (first - 1, last + 1):
-        if counts.get(code, 0) == 0:
-            raise MeasureError(f"code {code} holds no arrival, so the range {first} to {last} is not covered in whole")
+    occupied = [code for code, count in counts.items() if count > 0 and code != linearity.SATURATED]
+    if not occupied:
+        raise MeasureError("no arrival gave a valid code")
+    first, last = min(occupied) + 1, max(occupied) - 1
+    if last - first + 1 < LEAST_CODES:
+        raise MeasureError(f"the arrivals cover codes {first} to {last} in whole, fewer than {LEAST_CODES}")
+    return first, last
 
 
 def mean_bin_ps(counts, first, last, window_ns, hits):

@@ -355,9 +355,9 @@ Review of the model plan
      - Stratified arrivals, one uniform draw inside each of 65,536 equal slots of the arm period
        (12.5 ns in range A, 25 ns in range B) with seed 1, so the hit phase against the arm edge is
        uniform. The ideal model fills codes 21 to 147 (range A) and 19 to 145 (range B) in whole.
-       DNL and INL are taken over codes 24 to 142 and 22 to 140, because a gain error of 2% and a
-       comparator offset of 1 mV move the low end of the covered span by about 2 codes and the high
-       end by about 4.5, and the testbench fails if a code next to either end holds no arrival.
+       DNL and INL are taken over every code between the lowest and the highest code that holds an
+       arrival, those two excluded, because the gain and the offset place the ends of the span and
+       the end codes are covered only in part. A span of fewer than 100 such codes fails.
      - tests/test_model_floor.py runs the Icarus top on 8,192 of these arrivals. The ideal model
        reads 0 LSB of DNL and INL in both ranges, because each code then holds exactly 64 slots,
        and a model whose gain is 1% high reads -0.0215 LSB of DNL and -0.0165 LSB of INL in range

@@ -433,3 +433,10 @@ Gain counted twice
    than the transistors' (model_agreement missed). Each current ratio is now divided by
    1 + 2 a T_mid, with T_mid = 12.5 ns in range A and 25 ns in range B, and the model bin is 0.35%
    narrower.
+
+Fixed code range of the model testbench
+   The first model testbench took DNL and INL over codes 24 to 142 in range A and failed when a
+   code next to either end held no arrival. With the cascode bias fault planted, the gain fell
+   and code 143 held none, so the testbench stopped with an error instead of reading the bent
+   transfer. The range is now the occupied span of the histogram less its two partly covered end
+   codes, and a span of fewer than 100 codes fails.

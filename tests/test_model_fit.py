@@ -125,10 +125,14 @@ def test_mean_bin_and_coverage():
     counts = dict.fromkeys(range(24, 143), 512)
     counts.update({23: 300, 143: 200})
     assert model_fit.mean_bin_ps(counts, 24, 142, 12.5, 128 * 512) == pytest.approx(12500 / 128)
-    model_fit.covered(counts, 24, 142)
+    assert model_fit.code_range(counts) == (24, 142)
+    counts[255] = 40
     counts[143] = 0
-    with pytest.raises(MeasureError, match="code 143 holds no arrival"):
-        model_fit.covered(counts, 24, 142)
+    assert model_fit.code_range(counts) == (24, 141)
+    with pytest.raises(MeasureError, match="fewer than 100"):
+        model_fit.code_range(dict.fromkeys(range(30, 125), 512))
+    with pytest.raises(MeasureError, match="no arrival gave a valid code"):
+        model_fit.code_range({255: 65536, 40: 0})
     with pytest.raises(MeasureError, match="no arrival"):
         model_fit.mean_bin_ps({}, 24, 142, 12.5, 65536)
 

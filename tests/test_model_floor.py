@@ -10,8 +10,7 @@ HITS = 8192
 @pytest.mark.parametrize("range_name, gain", [("a", 1.0), ("b", 1.0), ("a", 1.01)])
 def test_model_leaves_a_low_floor(tmp_path, range_name, gain):
     counts = model_fit.histogram(tmp_path, {"CAP_RATIO": 4.0 * gain}, range_name, HITS)
-    first, last = model_fit.FIRST_CODE[range_name], model_fit.LAST_CODE[range_name]
-    model_fit.covered(counts, first, last)
+    first, last = model_fit.code_range(counts)
     result = linearity.linearity(counts, first, last)
     print(f"range {range_name}: dnl {result['dnl_lsb']:+.4f} LSB at {result['dnl_code']}, "
           f"inl {result['inl_lsb']:+.4f} LSB at {result['inl_code']}")
