@@ -190,7 +190,7 @@ def plots(data, out):
                  [found[f"{part}_ps"] for part in NOISE_PARTS], width, label=f"{corner}, total {found['jitter_ps']:.1f} ps")
     axis.set_xticks(range(len(NOISE_PARTS)), NOISE_PARTS)
     axis.set_ylabel("rms (ps), estimate")
-    axis.legend()
+    axis.legend(loc="upper center", fontsize=7)
     axis.grid(alpha=0.3, axis="y")
     figure.tight_layout()
     figure.savefig(out / "noise.png")
