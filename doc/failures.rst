@@ -440,3 +440,14 @@ Fixed code range of the model testbench
    and code 143 held none, so the testbench stopped with an error instead of reading the bent
    transfer. The range is now the occupied span of the histogram less its two partly covered end
    codes, and a span of fewer than 100 codes fails.
+
+Code error at ss_cold against the corner spread
+   With the ramp gate and matched edges, conversion at ss_cold read 30, 78 and 139 for ideal 31,
+   80 and 140 (2.02 LSB, against 2 LSB for conversion_error_corners), while tt read 31, 79 and 139
+   (1.01 LSB). A scratch run put one more kit buffer in the stop clock path of the ramp gate, which
+   makes the stop 54, 85 and 40 ps later than the start at tt, ss_cold and ff_hot. It read 31, 80
+   and 140 at tt (0.02 LSB), 31, 79 and 140 at ss_cold (1.02 LSB) and 33, 81 and 140 at ff_hot
+   (1.97 LSB, two codes high at hit 1 with a bin width of 99.48 ps). The offset of the codes runs
+   from about -1.5 LSB at ss_cold to about +1.5 LSB at the low codes of ff_hot, so a shift of the
+   stop edge moves the miss from one corner to the other, and the matched edges were kept. The row
+   stays open until the corner spread of the ramp source's intercept and of the gain is reduced.
