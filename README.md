@@ -160,6 +160,11 @@ support, xschem, Magic, Icarus Verilog, OpenROAD-flow-scripts under `FLOW_HOME` 
 tool that the project needs. Only its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN`
 means that every failing item is on the list of open items, signoff/pending.
 
+The datasheet is doc/datasheet.rst. Its characteristics table and plots are written by
+`make results RESULTS_RUN=... RUN_LABEL='...'` from a whole `signoff run`, together with the
+README's table, and `make datasheet` writes them again from the copy in doc/results (matplotlib
+from requirements.txt).
+
 One conversion of three hits at the typical corner, which prints the codes and their errors:
 
     make conversion
@@ -180,7 +185,7 @@ signoff/), as CI runs them:
 | model/ | the real-number model of bustac (ramp gate, integrator, sampler and comparator), bustac_model |
 | flow/ | the script, configuration and constraints that take bustac_ctrl through the stock OpenROAD flow |
 | benches/ | ngspice testbenches, one a [[bench]] of signoff/bustac.toml |
-| bustac/ | the Python measurement code that the testbenches call after ngspice, and DNL and INL from code histograms (bustac.linearity) |
+| bustac/ | the Python measurement code that the testbenches call after ngspice, DNL and INL from code histograms (bustac.linearity), the model's fit (bustac.model_fit), and the generators of the results table and the datasheet |
 | signoff/ | the sign-off configurations (bustac and the drawn core), the locked limits and the list of open items |
 | tests/ | unit tests, the logic testbench and planted faults |
-| doc/ | the design review, the design failures, the records of runs outside CI, the results behind the README's table |
+| doc/ | the datasheet and its plots, the design review, the design failures, the records of runs outside CI, the results behind the README's table and the datasheet |
