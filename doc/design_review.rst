@@ -85,7 +85,13 @@ listed after the first table.
      - Circuit faults planted in the core stop acting once the core is drawn.
      - Circuit faults go into the bias tree, which stays schematic.
      - The range_q polarity fault (tests/faults/range_polarity.patch), which must fail
-       bin_width_b.
+       bin_width_b, and the reference divider fault (tests/faults/cascode_bias.patch), which must
+       fail inl_a through the model's fitted curvature. The second was checked by hand before it
+       was planted: a tap of the divider moved alone (vbnc raised to 0.47 V, cascode margin
+       -274 mV in tac_ramp) bent the long ramp by only 3.4% against the short one, because the
+       boost loop holds the input device's drain, and the model read 0.60, 0.34 and 0.68 LSB of INL
+       at tt, ss_cold and ff_hot. With the upper leg shortened, vref falls to 0.30 V under the same
+       tap, the long ramp falls 7.1% short, and the model read 4.6 and 3.7 LSB at tt and ss_cold.
    * - R10
      - serious
      - The 2 LSB conversion error at tt had no budget for gain error, and one hit sat on a bin
