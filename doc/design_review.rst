@@ -218,13 +218,17 @@ at tt gave the same figures again with the logic of commit 05493bc.
        edge, whole-circuit bin widths over at least 100 codes.
      - ramp_gate at three corners: the hit reaches hit_q after 355, 570 and 247 ps (tt, ss_cold,
        ff_hot), and the start and stop paths differ by -1.4, -2.9 and +0.3 ps into the core's
-       load. conversion: hits at the centres of codes 31, 80 and 128, each at least 1.5 ns from an
-       arm edge, which spans 96 codes, the widest that the 1.5 ns allows in range A. They read 31,
-       79 and 127 at tt (1.02 LSB, conversion_lsb 98.67 ps) and 30, 78 and 126 at ss_cold
-       (2.05 LSB, 98.68 ps) and 32, 80 and 128 at ff_hot (0.97 LSB, 98.68 ps), judged against T
-       from the hit pin to the clk160 pin. The skew from the pins to ramp_on is -3.0, -9.6 and
-       -2.0 ps at tt, ss_cold and ff_hot (skew_ps). conversion_b places its hits at codes 24 and
-       135 and reads 25 and 135 at tt.
+       load. conversion: hits at the centres of codes 31 and 80, each at least 1.5 ns from an arm
+       edge, and a full-scale hit at the centre of code 140, 0.34 ns after an arm edge, whose
+       hit_q reaches the arm flop only after that edge, so it cannot be armed early. The two rules
+       of the fix cannot both hold in range A, where 1.5 ns on each side of an arm edge leave 97
+       codes, so the full-scale hit keeps the 100 codes (109) and the distance is kept before every
+       arm edge, where the hazard lies. At tt the hits read 31, 79 and 139 (1.01 LSB,
+       conversion_lsb 98.55 ps, 1237 ns), at ss_cold 30, 78 and 139 (2.02 LSB, 97.65 ps), judged
+       against T from the hit pin to the clk160 pin (commit 3cf38a2 and its parent). The skew from
+       the pins to ramp_on was -3.0, -9.6 and -2.0 ps at tt, ss_cold and ff_hot (skew_ps) with the
+       earlier hits. conversion_b places its hits at codes 24 and 141 (full scale, 0.49 ns after
+       an arm edge) and reads 25 and 141 at tt (1268 ns).
    * - R18
      - serious
      - An RC filter on vref with a corner well below 1 / 1.2 us takes 14 us or more to settle
