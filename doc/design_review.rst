@@ -225,7 +225,7 @@ at tt gave the same figures again with the logic of commit 05493bc.
        codes, so the full-scale hit keeps the 100 codes (109) and the distance is kept before every
        arm edge, where the hazard lies. At tt the hits read 31, 79 and 139 (1.01 LSB,
        conversion_lsb 98.55 ps, 1237 ns), at ss_cold 30, 78 and 139 (2.02 LSB, 97.65 ps), judged
-       against T from the hit pin to the clk160 pin (commit 3cf38a2 and its parent). The skew from
+       against T from the hit pin to the clk160 pin (runs of commit 786e534). The skew from
        the pins to ramp_on was -3.0, -9.6 and -2.0 ps at tt, ss_cold and ff_hot (skew_ps) with the
        earlier hits. conversion_b places its hits at codes 24 and 141 (full scale, 0.49 ns after
        an arm edge) and reads 25 and 141 at tt (1268 ns).
