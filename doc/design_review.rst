@@ -416,7 +416,7 @@ built. Each case below failed in that testbench or in the flow, and its fix is i
        constraints hold the path to 1 ns. In range B the 0.58 ns add 3 counts to the longest
        count.
      - flow (the hit_q path has 0.41 ns of slack against its 1 ns bound). conversion_b at tt
-       (commit 6d4f72d and later, full-scale hit 0.49 ns after an arm edge): 37.01 ns reads code
+       (run of commit 786e534, full-scale hit 0.49 ns after an arm edge): 37.01 ns reads code
        141, so N = 190, and the conversion ends 1268 ns after the hit. With the 3 counts of the
        hit path and the 4 LSB of the conversion_b mismatch run, N reaches about 197 against the
        210 at which the count ends, and the conversion about 1312 ns against 1400.
