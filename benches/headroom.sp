@@ -65,7 +65,8 @@ save v(rd) v(xdut.v0) v(xdut.vref)
 foreach device $slow xmron
   save @n.xdut.xcore.xsampler.{$device}.nsg13_lv_pmos[vsat]
 end
-tran 0.1n $&tend 0 1n
+* at ff_hot a step of up to 1 ns stopped the rundown with 'timestep too small' at clk_cmp
+tran 0.1n $&tend 0 0.3n
 let over = v(xdut.v0) - v(xdut.vref)
 meas tran finish when over=0 rise=1 from=$&trd
 foreach device $slow

@@ -400,6 +400,11 @@ Logic output delay hidden in d_cosim
    margin (hold_ps) and stop with an error when a ramp ends on any other clk160 edge than the
    intended one.
 
+headroom stopped at ff_hot
+   With the ramp gate in bustac, the rundown of the headroom testbench stopped at ff_hot with
+   'timestep too small' at clk_cmp in the clean-clone run of 3cf38a2, which had run only at tt
+   before. Steps of at most 0.3 ns, as in bin_a, let it run (89.9 mV at ff_hot).
+
 Fine steps in the ramp gate testbench
    With steps of 2 ps the transient of ramp_gate stopped at tt with 'timestep too small' at the
    supply of the pin buffers at a clock edge. Steps of 10 ps, at most 50 ps, let it run.
