@@ -364,7 +364,7 @@ def main():
         figures = {}
         for range_name in ("a", "b"):
             counts = model_fit.histogram(folder, params, range_name, HITS, SEED)
-            clock.lap(f"icarus_{range_name}")
+            clock.lap(f"histogram_{range_name}")
             first, last = model_fit.code_range(counts)
             figures[f"first_{range_name}_code"], figures[f"last_{range_name}_code"] = first, last
             result = linearity.linearity(counts, first, last)

@@ -131,18 +131,38 @@ def iverilog_options(params, top=TOP):
     return [f"-P{top}.{name}={value!r}" for name, value in params.items()]
 
 
-def histogram(folder, params, range_name, hits, seed=1):
-    """Code counts of the model and the logic for one stratified arrival per slot of the arm period."""
+def _run(command, folder, what):
+    done = subprocess.run(command, capture_output=True, text=True, cwd=folder)
+    output = done.stdout + done.stderr
+    if done.returncode != 0 or "error" in output.lower():
+        raise MeasureError(f"{command[0]} failed on {what}: {output.strip()[-500:]}")
+
+
+def histogram(folder, params, range_name, hits, seed=1, simulator="verilator"):
+    """Code counts of the model and the logic for one stratified arrival per slot of the arm period.
+
+    The testbench runs under Verilator, which takes about a tenth of Icarus's time for the 65,536
+    conversions of a range; tests/test_model_floor.py holds the two simulators to the same counts.
+    """
     folder = Path(folder).resolve()
-    binary = folder / f"histogram_{range_name}.vvp"
+    folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"histogram_{range_name}.txt"
-    options = iverilog_options({**params, "RANGE_B": int(range_name == "b"), "HITS": hits, "SEED": seed})
-    for command in (["iverilog", "-g2012", "-o", str(binary), *options, *(str(ROOT / name) for name in SOURCES)],
-                    ["vvp", "-n", str(binary), f"+histogram={path}"]):
-        done = subprocess.run(command, capture_output=True, text=True, cwd=folder)
-        output = done.stdout + done.stderr
-        if done.returncode != 0 or "error" in output.lower():
-            raise MeasureError(f"{command[0]} failed on range {range_name}: {output.strip()[-500:]}")
+    values = {**params, "RANGE_B": int(range_name == "b"), "HITS": hits, "SEED": seed}
+    sources = [str(ROOT / name) for name in SOURCES]
+    if simulator == "icarus":
+        binary = folder / f"histogram_{range_name}.vvp"
+        _run(["iverilog", "-g2012", "-o", str(binary), *iverilog_options(values), *sources], folder,
+             f"range {range_name}")
+    elif simulator == "verilator":
+        build = folder / f"verilated_{range_name}"
+        binary = build / f"V{TOP}"
+        _run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style", "--top-module", TOP,
+              "-Mdir", str(build), *(f"-G{name}={value!r}" for name, value in values.items()), *sources], folder,
+             f"range {range_name}")
+    else:
+        raise MeasureError(f"unknown simulator {simulator!r}")
+    _run(["vvp", "-n", str(binary), f"+histogram={path}"] if simulator == "icarus"
+         else [str(binary), f"+histogram={path}"], folder, f"range {range_name}")
     return linearity.read_histogram(path.read_text())
 
 

@@ -368,7 +368,7 @@ Review of the model plan
        DNL and INL are taken over every code between the lowest and the highest code that holds an
        arrival, those two excluded, because the gain and the offset place the ends of the span and
        the end codes are covered only in part. A span of fewer than 100 such codes fails.
-     - tests/test_model_floor.py runs the Icarus top on 8,192 of these arrivals. The ideal model
+     - tests/test_model_floor.py runs the testbench top on 8,192 of these arrivals. The ideal model
        reads 0 LSB of DNL and INL in both ranges, because each code then holds exactly 64 slots,
        and a model whose gain is 1% high reads -0.0215 LSB of DNL and -0.0165 LSB of INL in range
        A. With all 65,536 arrivals a code holds about 512 of them, so the floor is about 0.002 LSB

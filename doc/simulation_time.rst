@@ -127,9 +127,11 @@ Model testbench
 The model testbench takes about 5 minutes of CPU time at each corner (294, 297 and 286 s at tt,
 ss_cold and ff_hot in `signoff sim` runs on the branch that built it). Of a run at tt, the 16 held
 ramps and their common rundown take 75 s, the transistor bin width from two conversions 69 s, the
-comparator's trip 15 s and the operating points and capacitances 9 s. The model with the logic
-takes 63 s in Icarus for each range, almost all of it in bustac_ctrl, at about 4.7 us of CPU time
-for each clk cycle over 65,536 conversions. The same files under Verilator took 8 s to build and
-9.6 s for each range, with histograms within one count per code of Icarus's, but the model
-testbench stays in Icarus, the simulator that the logic testbench and d_cosim use. The reference
+comparator's trip 15 s and the operating points and capacitances 9 s. The model with the logic took
+63 s in Icarus for each range, almost all of it in bustac_ctrl, at about 4.7 us of CPU time for
+each clk cycle over 65,536 conversions, and about 85 s in the clean-clone run of 3cf38a2, whose
+whole CI took 32.7 minutes and 160 minutes of CPU time. The testbench top now runs under
+Verilator, which builds in about 8 s and runs a range in about 10 s. A test holds the two
+simulators to within two counts per code on 4,096 arrivals, one at each edge of a code, where the
+draw inside a slot decides the code. The reference
 divider fault reruns the testbench at the three corners in the faults check.

@@ -22,3 +22,13 @@ def test_model_leaves_a_low_floor(tmp_path, range_name, gain):
     assert counts[255] == 0
     assert model_fit.mean_bin_ps(counts, first, last, model_fit.WINDOW_NS[range_name], HITS) == pytest.approx(
         1000 * model_fit.WINDOW_NS[range_name] / 128 / gain, rel=0.002)
+
+
+# the model testbench runs under Verilator, and the logic testbench and d_cosim under Icarus; a code's
+# count may move by one at each of its two edges, where the draw inside the slot decides the code
+def test_simulators_agree(tmp_path):
+    params = {"CAP_RATIO": 4.0 * 1.01, "CURVATURE": 2e-3, "OFFSET": 1e-3}
+    verilated = model_fit.histogram(tmp_path / "verilator", params, "a", 4096)
+    icarus = model_fit.histogram(tmp_path / "icarus", params, "a", 4096, simulator="icarus")
+    assert sum(verilated.values()) == sum(icarus.values()) == 4096
+    assert max(abs(verilated[code] - icarus[code]) for code in range(256)) <= 2

@@ -81,7 +81,7 @@ other testbench of signoff/bustac.toml simulates the extracted core. The flow te
 bustac_ctrl through the kit's stock OpenROAD flow (flow/) and reports the worse of its slow and
 fast corners with a 5% derate. The model testbench (benches/model.py) fits the parameters of the
 real-number model at each corner from block runs of the bias tree, the extracted core and the
-comparator, runs the model with bustac_ctrl in Icarus on 65,536 stratified hits in each range
+comparator, runs the model with bustac_ctrl under Verilator on 65,536 stratified hits in each range
 (benches/model_histogram.sv), and takes DNL and INL from the code histograms with
 bustac.linearity. Its mean bin width in range A is compared with a transistor bin width from two
 conversions of the same circuit. The logic testbench (tests/rtl) runs bustac_ctrl around the
@@ -154,7 +154,7 @@ LVS, extraction, core_gain and the layout fault) takes under a minute.
 ## Setting up
 
 The machine needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice with d_cosim and Icarus Verilog
-support, xschem, Magic, Icarus Verilog, OpenROAD-flow-scripts under `FLOW_HOME` (default
+support, xschem, Magic, Icarus Verilog, Verilator, OpenROAD-flow-scripts under `FLOW_HOME` (default
 /opt/orfs/flow) with OpenROAD, Yosys and tclsh, and `signoff`, and KLayout's Python module in
 `$PYTHON_EXE` for the layout picture. `signoff` is the project's sign-off command and a
 tool that the project needs. Only its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN`
