@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -298,35 +299,26 @@ def comparator_deck(folder):
     return "\n".join(lines) + "\n"
 
 
-class CpuClock:
-    """CPU seconds of the finished child processes, by step."""
-
-    def __init__(self):
-        self.mark = self.now()
-        self.spent = {}
-
-    @staticmethod
-    def now():
-        times = os.times()
-        return times.children_user + times.children_system
-
-    def lap(self, name):
-        now = self.now()
-        self.spent[name] = now - self.mark
-        self.mark = now
-
-
-def run_spice(folder, name, text, clock):
+def run_spice(folder, name, text, spent):
+    """One ngspice run; its CPU seconds go into spent under its name."""
     path = folder / f"{name}.sp"
     path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder)
-    output = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(output)
-    clock.lap(name)
-    if done.returncode != 0 or re.search(r"(?im)^(error|.*timestep too small)|failed!|simulation\(s\) aborted", output):
-        sys.stdout.write(output[-3000:])
-        raise SystemExit(f"ngspice failed on {name}")
+    log = folder / f"{name}.log"
+    with open(log, "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", str(path)], stdout=stream, stderr=subprocess.STDOUT, cwd=folder)
+        _, status, usage = os.wait4(process.pid, 0)
+    spent[name] = usage.ru_utime + usage.ru_stime
+    output = log.read_text(errors="replace")
+    if os.waitstatus_to_exitcode(status) != 0 or re.search(
+            r"(?im)^(error|.*timestep too small)|failed!|simulation\(s\) aborted", output):
+        raise SpiceError(name, output[-3000:])
     return measure.read_log(output)
+
+
+class SpiceError(Exception):
+    def __init__(self, name, tail):
+        super().__init__(f"ngspice failed on {name}")
+        self.tail = tail
 
 
 def bin_width(folder, values):
@@ -346,34 +338,49 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     (folder / "core_probe.spice").write_text(probe_core(netlist))
-    clock = CpuClock()
+    spent = {}
+
+    # the runs that need no other run go side by side, each on one thread
+    try:
+        with ThreadPoolExecutor(max_workers=3) as pool:
+            curvature = pool.submit(run_spice, folder, "curvature", curvature_deck(folder), spent)
+            comparator = pool.submit(run_spice, folder, "comparator", comparator_deck(folder), spent)
+            bins = pool.submit(run_spice, folder, "bin", bin_deck(folder), spent)
+            values = curvature.result()
+            ends = measure.need(values, "held1", f"held{len(RAMPS)}")
+            values.update(run_spice(folder, "blocks", block_deck(folder, sum(ends) / 2), spent))
+            values.update(comparator.result())
+            transistor_ps = bin_width(folder, bins.result())
+    except SpiceError as error:
+        sys.stdout.write(error.tail)
+        raise SystemExit(str(error)) from None
+    except measure.MeasureError as error:
+        raise SystemExit(f"error: {error}") from None
 
     try:
-        values = run_spice(folder, "curvature", curvature_deck(folder), clock)
-        ends = measure.need(values, "held1", f"held{len(RAMPS)}")
-        values.update(run_spice(folder, "blocks", block_deck(folder, sum(ends) / 2), clock))
-        values.update(run_spice(folder, "comparator", comparator_deck(folder), clock))
         columns = measure.read_columns((folder / "rundown.txt").read_text(errors="replace"), ["time", "over", "clock"])
         params, fit = model_fit.parameters(values, columns)
         lines = [f"{name} = {value!r}" for name, value in params.items()]
         (folder / "model_parameters.txt").write_text("\n".join(lines) + "\n")
 
-        bins = run_spice(folder, "bin", bin_deck(folder), clock)
-        transistor_ps = bin_width(folder, bins)
+        before = os.times()
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            counts = dict(zip("ab", pool.map(lambda name: model_fit.histogram(folder, params, name, HITS, SEED), "ab")))
+        after = os.times()
+        spent["histograms"] = (after.children_user + after.children_system
+                               - before.children_user - before.children_system)
 
         figures = {}
         for range_name in ("a", "b"):
-            counts = model_fit.histogram(folder, params, range_name, HITS, SEED)
-            clock.lap(f"histogram_{range_name}")
-            first, last = model_fit.code_range(counts)
+            first, last = model_fit.code_range(counts[range_name])
             figures[f"first_{range_name}_code"], figures[f"last_{range_name}_code"] = first, last
-            result = linearity.linearity(counts, first, last)
+            result = linearity.linearity(counts[range_name], first, last)
             figures[f"dnl_{range_name}_lsb"] = abs(result["dnl_lsb"])
             figures[f"inl_{range_name}_lsb"] = abs(result["inl_lsb"])
             figures[f"dnl_{range_name}_code"] = result["dnl_code"]
             figures[f"inl_{range_name}_code"] = result["inl_code"]
             figures[f"bin_{range_name}_model_ps"] = model_fit.mean_bin_ps(
-                counts, first, last, model_fit.WINDOW_NS[range_name], HITS)
+                counts[range_name], first, last, model_fit.WINDOW_NS[range_name], HITS)
     except measure.MeasureError as error:
         raise SystemExit(f"error: {error}") from None
 
@@ -387,7 +394,7 @@ def main():
         "feedback_cap_ff": 1e15 * values["feedback_cap"], "restore_slope": fit["restore_slope"],
         "fit_residual_ps": 1e3 * fit["fit_residual_ns"],
     })
-    figures.update({f"cpu_{name}_s": seconds for name, seconds in clock.spent.items()})
+    figures.update({f"cpu_{name}_s": seconds for name, seconds in spent.items()})
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -41,7 +41,7 @@ option                             time points   bin width (ps)   effect
 ================================== ============= ================ ======================================
 gear, steps of at most 0.3 ns      15,930        97.695           kept
 gear, steps of at most 1 ns        13,009        97.710           +0.015%; one sample of 30 stopped
-trap, steps of at most 0.3 ns      13,992        97.715           +0.02%
+trap, steps of at most 0.3 ns      13,992        97.715           +0.02%; 1 of 10 at ff_hot stopped
 trap, steps of at most 1 ns        10,843        97.694           one sample of 30 stopped
 clock source edges of 400 ps       13,326        none             'timestep too small' at iref
 clock from a sine source           8,014         none             the first rundown stopped early
@@ -133,5 +133,7 @@ each clk cycle over 65,536 conversions, and about 85 s in the clean-clone run of
 whole CI took 32.7 minutes and 160 minutes of CPU time. The testbench top now runs under
 Verilator, which builds in about 8 s and runs a range in about 10 s. A test holds the two
 simulators to within two counts per code on 4,096 arrivals, one at each edge of a code, where the
-draw inside a slot decides the code. The reference
+draw inside a slot decides the code. The held ramps, the comparator's trip and the two conversions of the
+transistor bin width run side by side, one ngspice thread each, and so do the two ranges of the
+model, so a run at tt takes 2.0 minutes and 3.9 minutes of CPU time. The reference
 divider fault reruns the testbench at the three corners in the faults check.
