@@ -113,6 +113,26 @@ def histogram_range(folder, range_name):
     return counts, first, last
 
 
+CAPTIONS = {
+    "transfer": "Code against the arrival time T at tt, from the code density of the model fitted at tt, with "
+                "the whole-circuit conversions (extracted core) as points.",
+    "linearity": "DNL and INL of range A at each corner, model fitted at that corner.",
+    "bin_width": "Bin width of range A over 10 mismatch samples and of range B at each corner, extracted core; "
+                 "the dashed lines are the limits.",
+    "noise": "Noise contributions at each corner, referred to the arrival time, schematic, estimates from "
+             ".noise.",
+}
+
+
+def figures(label, folder):
+    """One figure directive with its caption for each plot, naming the run; the datasheet includes them from
+    its own folder, so the paths start with the plots' folder."""
+    texts = {}
+    for name, caption in CAPTIONS.items():
+        texts[name] = f"{HEADER}\n.. figure:: {folder}/{name}.png\n\n   {caption} From {label}\n"
+    return texts
+
+
 def plots(data, out):
     import matplotlib
     matplotlib.use("Agg")
@@ -217,11 +237,17 @@ def main(arguments=None):
                                 label)
         target = options.out / "characteristics.rst"
         if options.check:
-            if not target.is_file() or target.read_text() != table:
-                raise DatasheetError(f"{target} differs from the run in {options.data}")
+            written = {target: table}
+            written.update({options.out / f"{name}.rst": text
+                            for name, text in figures(label, options.out.name).items()})
+            for path, text in written.items():
+                if not path.is_file() or path.read_text() != text:
+                    raise DatasheetError(f"{path} differs from the run in {options.data}")
             return 0
         options.out.mkdir(parents=True, exist_ok=True)
         target.write_text(table)
+        for name, text in figures(label, options.out.name).items():
+            (options.out / f"{name}.rst").write_text(text)
         if not options.no_plots:
             plots(options.data, options.out)
     except (OSError, DatasheetError, MeasureError, results.ResultsError) as error:

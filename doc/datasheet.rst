@@ -46,8 +46,10 @@ The core (ramp_source, tac and sampler) is drawn by one Magic script with common
 sources and a 3 by 3 array of unit MIMs. The bias tree, the comparator and the ramp gate stay
 schematic.
 
-.. image:: core_layout.png
+.. figure:: core_layout.png
    :width: 60%
+
+   The core as layout/core.tcl draws it, pictured by `make picture` from its GDS.
 
 Pins
 ----
@@ -276,9 +278,9 @@ whole-circuit conversions of the same run as points. DNL and INL are from 65,536
 arrivals per range and corner, with the model's four parameters fitted to block runs at that
 corner. INL is taken against the line through the first and last code, untrimmed.
 
-.. image:: datasheet/transfer.png
+.. include:: datasheet/transfer.rst
 
-.. image:: datasheet/linearity.png
+.. include:: datasheet/linearity.rst
 
 Bin width
 ---------
@@ -286,7 +288,7 @@ Bin width
 The bin width of range A is measured on the extracted core from two ramps through the whole
 restore, over 10 mismatch samples at each corner. Range B is measured without mismatch.
 
-.. image:: datasheet/bin_width.png
+.. include:: datasheet/bin_width.rst
 
 Noise
 -----
@@ -294,4 +296,4 @@ Noise
 ngspice has no periodic noise analysis, so the single-shot noise is an estimate from .noise of
 each contributor at fixed operating points, referred to the arrival time.
 
-.. image:: datasheet/noise.png
+.. include:: datasheet/noise.rst

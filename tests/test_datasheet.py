@@ -65,3 +65,10 @@ def test_empty_range_fails():
 def test_figures_from_a_log():
     found = datasheet.read_figures("fast_ps = 14.2\nnote: text = words\njitter_ps = 40.1\n")
     assert found == {"fast_ps": 14.2, "jitter_ps": 40.1}
+
+
+def test_each_plot_names_its_run():
+    texts = datasheet.figures("run x", "datasheet")
+    assert set(texts) == {"transfer", "linearity", "bin_width", "noise"}
+    for name, text in texts.items():
+        assert f".. figure:: datasheet/{name}.png" in text and text.rstrip().endswith("From run x")
