@@ -26,7 +26,8 @@ build/xschem/%.spice: xschem/%.sch
 CORE_LEAVES := ramp_source tac sampler
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-core: build/core/core.spice build/core/bias_fixture.spice build/core/bustac_leaves.spice
+core: build/core/core.spice build/core/bias_fixture.spice build/core/bustac_block.spice \
+	build/core/bustac_block_leaves.spice
 
 build/core/core.spice: $(CORE_LEAVES:%=build/xschem/%.spice) spice/core.spice
 	@mkdir -p $(@D)
@@ -41,11 +42,18 @@ build/core/bias_fixture.spice: build/xschem/bias.spice
 	sed -n -e 's/^\*\*\.subckt bias /.subckt bias_fixture /p' -e 's/^\*\*\.ends/.ends/p' \
 	  -e '/^[^*.]/p' $< > $@
 
-# bustac with the core built from its schematic leaves, for probes of the core's devices
-build/core/bustac_leaves.spice: spice/bustac.spice spice/core.spice
+# bustac without its ramp gate and with ramp_on as a pin, for the testbenches of the core and bias that
+# drive the ramp themselves; the ramp gate adds as many transistors as the core has
+BLOCK_PORTS := .subckt bustac_block vdd vss iref range_q ramp_on rst smp rd clk_cmp cmp_out
+build/core/bustac_block.spice: spice/bustac.spice
 	@mkdir -p $(@D)
-	{ sed -e 's/^\.subckt bustac /.subckt bustac_leaves /' -e 's/^\.ends bustac/.ends bustac_leaves/' \
-	    -e 's/ core$$/ core_leaves/' spice/bustac.spice; \
+	sed -e '1s|.*|* bustac without its ramp gate, written from spice/bustac.spice by the Makefile|' -e 's/^\.subckt bustac .*/$(BLOCK_PORTS)/' -e '/^xgate /d' -e 's/^\.ends bustac$$/.ends bustac_block/' $< > $@
+	@grep -q '^xcore .* ramp_on ' $@ && grep -q '^\.ends bustac_block$$' $@ && ! grep -q '^xgate' $@ \
+	  || { echo "build/core/bustac_block.spice: spice/bustac.spice no longer has the expected lines"; exit 1; }
+
+# the same with the core built from its schematic leaves, for probes of the core's devices
+build/core/bustac_block_leaves.spice: build/core/bustac_block.spice spice/core.spice
+	{ sed -e 's/bustac_block/bustac_block_leaves/' -e 's/ core$$/ core_leaves/' $<; \
 	  sed -e 's/^\.subckt core /.subckt core_leaves /' -e 's/^\.ends core/.ends core_leaves/' spice/core.spice; } > $@
 
 layout: build/layout/core.gds

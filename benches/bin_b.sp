@@ -15,7 +15,7 @@ foreach ramp $ramps
   set number = "$&next"
   alterparam tramp = $ramp
   reset
-  save v(xdut.ramp_on) v(rd) v(clk_cmp) v(cmp_read) v(xdut.v0) v(xdut.vref)
+  save v(ramp_on) v(rd) v(clk_cmp) v(cmp_read) v(xdut.v0) v(xdut.vref)
   let mid = logic_level / 2
   stop when time > $&trd when v(cmp_read) > $&mid
   * a step of up to 1 ns stopped one ff_hot mismatch sample with 'timestep too small' at iref
@@ -32,7 +32,7 @@ foreach ramp $ramps
   end
   delete all
   let over = v(xdut.v0) - v(xdut.vref)
-  meas tran width trig v(xdut.ramp_on) val=mid rise=1 targ v(xdut.ramp_on) val=mid fall=1
+  meas tran width trig v(ramp_on) val=mid rise=1 targ v(ramp_on) val=mid fall=1
   meas tran start when v(rd)=mid rise=1
   let clock = v(clk_cmp)
   wrdata rundown{$number}.txt over clock

@@ -1,11 +1,11 @@
 saturation margins of the sources, cascodes and steering devices, range A
 .param rangeq=0 gain=64 tramp=6.5n
-.include build/core/bustac_leaves.spice
+.include build/core/bustac_block_leaves.spice
 .include benches/ramp_drive.inc
 .option method=gear reltol=1e-3
 
 * the core from its schematic leaves, because the extracted core has no device to probe
-xdut vdd 0 iref range_q hit clk160 hit_clear_n stop_en rst smp rd clk_cmp hit_q cmp_out bustac_leaves
+xdut vdd 0 iref range_q ramp_on rst smp rd clk_cmp cmp_out bustac_block_leaves
 
 .control
 set num_threads=1
@@ -26,7 +26,7 @@ foreach ramp $ramps
   set number = "$&next"
   alterparam tramp = $ramp
   reset
-  save v(xdut.ramp_on)
+  save v(ramp_on)
   foreach device $fast xmon
     save @n.xdut.xcore.xramp.{$device}.nsg13_lv_pmos[vsat]
   end

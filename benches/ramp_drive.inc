@@ -1,4 +1,5 @@
-* one conversion driven by the testbench, the comparator clocked from one cycle into the rundown
+* one conversion driven by the testbench, the comparator clocked from one cycle into the rundown; the
+* ramp gate is left out, so ramp_on comes from a kit buffer
 .param tck=6.25n tedge=100p tarm=60n thit=150n
 .param rundown=1
 .param tstop={thit+tramp} thold={tstop+25n} trd={tstop+31.25n} tend={trd+rundown*(1.25*gain*tramp+150n)+10n}
@@ -12,22 +13,14 @@ iref vdd iref 5u
 vrst rst_s 0 pwl(0 {vdd_dig} {tarm} {vdd_dig} {tarm+tedge} 0)
 * C0 tracks from the start, because with smp low both its plates float at the operating point
 vsmp smp_s 0 pwl(0 {vdd_dig} {thold} {vdd_dig} {thold+tedge} 0)
-* the ramp starts on a hit edge and stops on one clk160 edge
-* hit_clear_n holds both flops clear until the reset ends, which also defines them at the operating
-* point, and stop_en rises with it
-vhit hit_s 0 pwl(0 0 {thit} 0 {thit+tedge} {vdd_dig} {thit+2n} {vdd_dig} {thit+2n+tedge} 0)
-vstop stop_s 0 pwl(0 0 {tstop} 0 {tstop+tedge} {vdd_dig})
-vclear clear_s 0 pwl(0 0 {tarm} 0 {tarm+tedge} {vdd_dig})
+vramp ramp_s 0 pwl(0 0 {thit} 0 {thit+tedge} {vdd_dig} {tstop} {vdd_dig} {tstop+tedge} 0)
 vrd rd_s 0 pwl(0 0 {trd} 0 {trd+tedge} {vdd_dig})
 vclk clk_s 0 pulse(0 {vdd_dig} {trd+tck} {tedge} {tedge} {tck/2-tedge} {tck})
 vrange range_s 0 {rangeq*vdd_dig}
 
 xbrst rst rst_s vdd_dig 0 sg13g2_buf_2
 xbsmp smp smp_s vdd_dig 0 sg13g2_buf_2
-xbhit hit hit_s vdd_dig 0 sg13g2_buf_2
-xbstop clk160 stop_s vdd_dig 0 sg13g2_buf_2
-xbclear hit_clear_n clear_s vdd_dig 0 sg13g2_buf_2
-xbenable stop_en clear_s vdd_dig 0 sg13g2_buf_2
+xbramp ramp_on ramp_s vdd_dig 0 sg13g2_buf_2
 xbrd rd rd_s vdd_dig 0 sg13g2_buf_2
 xbrange range_q range_s vdd_dig 0 sg13g2_buf_2
 xbclk clk_cmp clk_s vdd_dig 0 sg13g2_buf_2

@@ -18,11 +18,11 @@ foreach ramp $ramps
   set number = "$&next"
   alterparam tramp = $ramp
   reset
-  save v(xdut.ramp_on) v(xdut.v0) v(xdut.vref)
+  save v(ramp_on) v(xdut.v0) v(xdut.vref)
   tran 0.1n $&tend 0 1n
   let mid = logic_level / 2
   let over = v(xdut.v0) - v(xdut.vref)
-  meas tran width trig v(xdut.ramp_on) val=mid rise=1 targ v(xdut.ramp_on) val=mid fall=1
+  meas tran width trig v(ramp_on) val=mid rise=1 targ v(ramp_on) val=mid fall=1
   meas tran held find over at=$&thold
   echo "ramp$number = $&width"
   echo "held$number = $&held"

@@ -12,7 +12,7 @@ BEGIN = "<!-- results: written by make results, do not edit -->"
 END = "<!-- end of results -->"
 SOURCES = {"schematic": "schematic", "layout": "extracted", "configured": "configured"}
 MODEL = "model, fitted to block runs of the extracted core"
-DRAWN = re.compile(r"^x\S*\s.*\s(bustac|core)\s*$", re.I | re.M)
+DRAWN = re.compile(r"^x\S*\s.*\s(bustac|bustac_block|core)\s*$", re.I | re.M)
 
 
 class ResultsError(Exception):

@@ -405,6 +405,16 @@ headroom stopped at ff_hot
    'timestep too small' at clk_cmp in the clean-clone run of 3cf38a2, which had run only at tt
    before. Steps of at most 0.3 ns, as in bin_a, let it run (89.9 mV at ff_hot).
 
+Cost of the ramp gate in the block testbenches
+   The ramp gate's two flops with their clear and its buffers add 108 transistors to bustac,
+   about as many as the core has, and every testbench that instantiated bustac paid for them at
+   every time point. The clean-clone run of 2619df3 took 30.7 minutes and 166 minutes of CPU
+   time, over the 30 and 150 aimed at. bin_a, bin_b, ramp_linearity and headroom test the core
+   and the bias tree, and the ramp gate's edges cancel in what they measure, so they now drive
+   ramp_on through a kit buffer into bustac without its ramp gate (written by the Makefile from
+   spice/bustac.spice), as they did before the gate. bin_a at tt took 84 s in place of 106 s and
+   read the same 97.70 ps. The whole-circuit testbenches keep the ramp gate.
+
 Fine steps in the ramp gate testbench
    With steps of 2 ps the transient of ramp_gate stopped at tt with 'timestep too small' at the
    supply of the pin buffers at a clock edge. Steps of 10 ps, at most 50 ps, let it run.

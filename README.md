@@ -75,7 +75,9 @@ Written from the values.csv of signoff/bustac.toml and signoff/core.toml in the 
 | core_expansion | 59.26 to 69.54 | 64.18 | 64.88 | 63.52 | extracted | met |
 <!-- end of results -->
 
-tac_loop, boost_loop, noise and headroom simulate the core's schematic leaves, because they
+bin_a, bin_b, ramp_linearity and headroom drive ramp_on through a kit buffer into bustac without
+its ramp gate, while conversion, conversion_b and vref_memory run the whole macro with the ramp
+gate and the logic. tac_loop, boost_loop, noise and headroom simulate the core's schematic leaves, because they
 break a loop inside the core, run .noise on single blocks or probe the core's devices. Every
 other testbench of signoff/bustac.toml simulates the extracted core. The flow testbench takes
 bustac_ctrl through the kit's stock OpenROAD flow (flow/) and reports the worse of its slow and
