@@ -11,6 +11,8 @@ from .measure import MeasureError
 CORNERS = results.CORNERS
 TCK_NS = 6.25
 WINDOWS = {"a": (6.25, TCK_NS / 64), "b": (12.5, TCK_NS / 32)}
+# HIT_DELAY of model/bustac_model.sv, which the model testbench leaves at its default
+MODEL_HIT_DELAY_NS = 0.45
 NOISE_PARTS = ["fast", "slow", "integrator", "comparator", "ktc", "reset", "vref"]
 HEADER = ".. written by make datasheet from the run in doc/results, do not edit\n"
 
@@ -72,6 +74,7 @@ def characteristics(rows, values, sources, label):
         typ = figure_text(sum(typical) / len(typical)) if typical else ""
         if len(judged) == 1 and len(numbers) == 1:
             low = high = ""
+            typ = figure_text(numbers[0])
             condition = ", ".join(part for part in (condition, f"{judged[0]} only") if part)
         else:
             low, high = figure_text(min(numbers)), figure_text(max(numbers))
@@ -93,17 +96,21 @@ def read_figures(text):
     return found
 
 
-def transfer(counts, first, last, range_name):
-    """Code edges in ns of arrival from the code density: the window is spread over the counted codes."""
-    start, lsb = WINDOWS[range_name]
-    codes = list(range(first, last + 1))
-    total = sum(counts.get(code, 0) for code in codes)
+def transfer(counts, range_name):
+    """Code edges in ns of arrival from the code density of stratified arrivals over one arm period.
+
+    The arrivals fill T from Tmin + d to Tmin + d + one arm period, with d the model's hit delay, so the
+    period is spread over the valid codes in proportion to their counts.
+    """
+    start = WINDOWS[range_name][0]
+    codes = sorted(code for code, count in counts.items() if count > 0 and code != linearity.SATURATED)
+    total = sum(counts[code] for code in codes)
     if total == 0:
-        raise DatasheetError(f"no arrivals in codes {first} to {last}")
-    span = (last - first + 1) * lsb
-    edges = [start]
+        raise DatasheetError("no arrival gave a valid code")
+    span = (2 if range_name == "a" else 4) * TCK_NS
+    edges = [start + MODEL_HIT_DELAY_NS]
     for code in codes:
-        edges.append(edges[-1] + span * counts.get(code, 0) / total)
+        edges.append(edges[-1] + span * counts[code] / total)
     return codes, edges
 
 
@@ -145,8 +152,8 @@ def plots(data, out):
     # transfer curves at typical
     figure, axes = plt.subplots(1, 2, figsize=(7, 2.8))
     for axis, range_name in zip(axes, "ab"):
-        counts, first, last = histogram_range(model / "tt", range_name)
-        codes, edges = transfer(counts, first, last, range_name)
+        counts, _, _ = histogram_range(model / "tt", range_name)
+        codes, edges = transfer(counts, range_name)
         axis.step(edges[:-1], codes, where="post", linewidth=0.8)
         hits = data / f"{'conversion' if range_name == 'a' else 'conversion_b'}_tt.log"
         if hits.is_file():

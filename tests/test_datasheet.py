@@ -6,12 +6,14 @@ ROWS = {name: {"name": name, "figure": f"bench.{name}", "unit": "ps"} for name, 
 ROWS["tac_stability"] = {"name": "tac_stability", "figure": "tac_loop.phase_margin_deg", "unit": "deg"}
 ROWS["analog_power"] = {"name": "analog_power", "figure": "conversion.power_uw", "unit": "uW", "corners": ["tt"]}
 ROWS["dnl_a"] = {"name": "dnl_a", "figure": "model.dnl_a_lsb", "unit": "LSB"}
+ROWS["vref_memory"] = {"name": "vref_memory", "figure": "vref_memory.shift_lsb", "unit": "LSB", "corners": ["ss_cold"]}
 
 
 def known_values():
     with open("tests/cases/results_values.csv") as stream:
         values = results.read_values(stream.read())
     values["analog_power"] = {"tt": [(96.9, "extracted", False)], "ff_hot": [(120.0, "extracted", False)]}
+    values["vref_memory"] = {"ss_cold": [(0.15, "extracted", False)]}
     values["dnl_a"] = {corner: [(value, "extracted", False)] for corner, value in
                        (("tt", 0.02), ("ss_cold", -0.05), ("ff_hot", 0.03))}
     return values
@@ -36,6 +38,11 @@ def test_single_corner_row_names_its_corner():
     assert power[1].endswith("tt only") and power[2] == "" and power[3] == "96.9" and power[4] == ""
 
 
+def test_row_of_one_other_corner_gives_its_value():
+    shift = table_row(datasheet.characteristics(ROWS, known_values(), {}, "run x"), "Restore offset after a full-scale hit")
+    assert shift[1].endswith("ss_cold only") and shift[2:5] == ["", "0.15", ""]
+
+
 def test_model_rows_name_the_model():
     dnl = table_row(datasheet.characteristics(ROWS, known_values(), {"model": results.MODEL}, "run x"), "DNL, range A")
     assert dnl[2:7] == ["-0.05", "0.02", "0.03", "LSB", "model"]
@@ -49,17 +56,17 @@ def test_missing_row_fails():
 
 
 def test_transfer_edges_follow_the_code_density():
-    codes, edges = datasheet.transfer({16: 2, 17: 1, 18: 1, 255: 5}, 16, 18, "a")
-    lsb = 6.25 / 64
+    codes, edges = datasheet.transfer({16: 2, 17: 1, 18: 1, 255: 5, 40: 0}, "a")
+    start = 6.25 + datasheet.MODEL_HIT_DELAY_NS
     assert codes == [16, 17, 18]
-    assert edges == pytest.approx([6.25, 6.25 + 1.5 * lsb, 6.25 + 2.25 * lsb, 6.25 + 3 * lsb])
-    _, edges_b = datasheet.transfer({16: 1, 17: 3}, 16, 17, "b")
-    assert edges_b == pytest.approx([12.5, 12.5 + 0.5 * 6.25 / 32, 12.5 + 2 * 6.25 / 32])
+    assert edges == pytest.approx([start, start + 6.25, start + 6.25 * 1.5, start + 12.5])
+    _, edges_b = datasheet.transfer({16: 1, 17: 3}, "b")
+    assert edges_b == pytest.approx([12.5 + 0.45, 12.5 + 0.45 + 6.25, 12.5 + 0.45 + 25])
 
 
 def test_empty_range_fails():
     with pytest.raises(datasheet.DatasheetError):
-        datasheet.transfer({200: 3}, 16, 18, "a")
+        datasheet.transfer({255: 3, 20: 0}, "a")
 
 
 def test_figures_from_a_log():
@@ -72,3 +79,7 @@ def test_each_plot_names_its_run():
     assert set(texts) == {"transfer", "linearity", "bin_width", "noise"}
     for name, text in texts.items():
         assert f".. figure:: datasheet/{name}.png" in text and text.rstrip().endswith("From run x")
+
+
+def test_datasheet_tables_follow_their_run():
+    assert datasheet.main(["--check"]) == 0

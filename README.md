@@ -44,34 +44,34 @@ specification's, from signoff/bustac.limits.toml, and the project's own, from
 signoff/bustac.toml and signoff/core.toml. A row listed in signoff/pending is still open.
 
 <!-- results: written by make results, do not edit -->
-Written from the values.csv of signoff/bustac.toml and signoff/core.toml in the clean-clone `.ci/run` of commit 4f4ce94 (2026-12-20, 8 cores, empty HOME); the values.csv files beside this one are signoff's own, copied by `make results`.
+Written from the values.csv of signoff/bustac.toml and signoff/core.toml in the clean-clone `.ci/run` of commit 87bd9d5 (2026-12-20, 8 cores, empty HOME); the values.csv files beside this one are signoff's own, copied by `make results`.
 
 | row | limit | tt | ss_cold | ff_hot | source | state |
 |---|---|---|---|---|---|---|
 | bin_width_a | 89.88 to 105.47 ps | 96.91 to 98.5 (10 samples) | 95.88 to 97.74 (10 samples) | 97.89 to 99.35 (10 samples) | extracted core | met |
 | bin_width_b | 179.69 to 210.92 ps | 194.8 | 193.3 | 196.5 | extracted core | met |
-| ramp_nonlinearity | at most 1 LSB | 0.08145 | 0.12 | 0.09424 | extracted core | met |
-| dnl_a | at most 0.5 LSB | not run | not run | not run | none | not run |
-| inl_a | at most 1 LSB | not run | not run | not run | none | not run |
-| model_agreement | at most 3 % | not run | not run | not run | none | not run |
-| conversion_time_a | at most 1400 ns | 1251 | 1251 | 1251 | extracted core | met |
-| conversion_time_b | at most 1400 ns | 1276 | 1276 | 1282 | extracted core | met |
-| conversion_lsb | 89.88 to 105.47 ps | 98.44 | 97.65 | 99.26 | extracted core | met |
-| conversion_error | at most 2 LSB | 1.046 | not judged | not judged | extracted core | met |
-| analog_power | at most 150 uW | 96.9 | not judged | not judged | extracted core | met |
+| ramp_nonlinearity | at most 1 LSB | 0.08225 | 0.1177 | 0.09573 | extracted core | met |
+| dnl_a | at most 0.5 LSB | 0.002015 | 0.01233 | 0.004137 | model, fitted to block runs of the extracted core | met |
+| inl_a | at most 1 LSB | 0.02289 | 0.3341 | 0.07842 | model, fitted to block runs of the extracted core | met |
+| model_agreement | at most 3 % | 0.8285 | 0.3732 | 1.34 | model, fitted to block runs of the extracted core | met |
+| conversion_time_a | at most 1400 ns | 1237 | 1237 | 1243 | extracted core | met |
+| conversion_time_b | at most 1400 ns | 1268 | 1268 | 1268 | extracted core | met |
+| conversion_lsb | 89.88 to 105.47 ps | 98.55 | 97.65 | 98.57 | extracted core | met |
+| conversion_error | at most 2 LSB | 1.008 | not judged | not judged | extracted core | met |
+| analog_power | at most 150 uW | 102.9 | not judged | not judged | extracted core | met |
 | tac_stability | at least 60 deg | 80.46 | 71.3 | 80.01 | schematic | met |
 | noise | at most 30 ps, stretch | 40.16 | 33.81 | 45.02 | schematic | missed |
-| inl_b | at most 1 LSB, stretch | not run | not run | not run | none | not run |
-| logic_bench | at most 0 | not run | not judged | not judged | none | not run |
+| inl_b | at most 1 LSB, stretch | 0.02327 | 0.3334 | 0.07749 | model, fitted to block runs of the extracted core | met |
+| logic_bench | at most 0 | 0 | not judged | not judged | RTL | met |
 | logic_reset | at most 0 | 0 | not judged | not judged | RTL | met |
 | logic_route | at most 0 | 0 | not judged | not judged | routed logic, worse of the kit's slow and fast corners | met |
-| logic_setup_slack | at least 0 ns | 0.1553 | not judged | not judged | routed logic, worse of the kit's slow and fast corners | met |
-| logic_hold_slack | at least 0 ns | 0.0639 | not judged | not judged | routed logic, worse of the kit's slow and fast corners | met |
-| source_headroom | at least 50 mV | 79.71 | 68.32 | 89.93 | schematic | met |
+| logic_setup_slack | at least 0 ns | 0.4114 | not judged | not judged | routed logic, worse of the kit's slow and fast corners | met |
+| logic_hold_slack | at least 0 ns | 0.0755 | not judged | not judged | routed logic, worse of the kit's slow and fast corners | met |
+| source_headroom | at least 50 mV | 79.74 | 68.3 | 89.93 | schematic | met |
 | boost_stability | at least 60 deg | 70.95 | 70.71 | 70.57 | schematic | met |
 | startup_time | at most 10 us | 4.264 | 3.673 | 4.293 | schematic | met |
-| conversion_error_corners | at most 2 LSB | 1.046 | 2.048 | 1.046 | extracted core | missed, listed as pending |
-| vref_memory | at most 0.25 LSB | not judged | 0.1865 | not judged | extracted core | met |
+| conversion_error_corners | at most 2 LSB | 1.008 | 2.017 | 0.9741 | extracted core | missed, listed as pending |
+| vref_memory | at most 0.25 LSB | not judged | 0.1509 | not judged | extracted core | met |
 | core_expansion | 59.26 to 69.54 | 64.18 | 64.88 | 63.52 | extracted | met |
 <!-- end of results -->
 
@@ -123,35 +123,44 @@ unconnected.
 
 ## Simulation time
 
-Every figure here is from the clean-clone `.ci/run` that the results table names, on 8 cores,
-with the extracted core. The whole run took 19.8 minutes, 16.2 of them in the spec check of
-signoff/bustac.toml, and 116 minutes of CPU time (user plus system), against the 30 minutes and
-150 minutes aimed at. By its CPU time it would take about an hour on a 2-core machine. The times
-are wall minutes of each run while 8 ran at once, and the simulated times are the decks' own stop
-times.
+Every figure here is from the clean-clone `.ci/run` that the results table names (commit 87bd9d5),
+on 8 cores, with the extracted core. The whole run took 23.3 minutes, 17.5 of them in the spec
+check of signoff/bustac.toml and 4.5 in its faults check, and 131 minutes of CPU time (user plus
+system), against the 30 minutes and 150 minutes aimed at. By its CPU time it would take a little
+over an hour on a 2-core machine. The times are wall minutes of each run while 8 ran at once, and
+the simulated times are the decks' own stop times. The same run on this machine has varied by
+about 10% in CPU time from one clean clone to the next.
 
 | testbench | runs in CI | simulated us a run | minutes a run | minutes per simulated us | budget (min/us) | minutes in all |
 |---|---|---|---|---|---|---|
-| conversion | 3 corners | 3.45 | 5.9 to 6.1 | 1.7 to 1.8 | 2 | 18.0 |
-| conversion_b | 3 corners | 2.39 | 2.8 to 3.0 | 1.2 to 1.25 | 1.5 | 8.6 |
-| vref_memory | ss_cold | 3.45 | 4.1 | 1.2 | 1.5 | 4.1 |
-| bin_a | 3 corners x 10 samples | 2.07 | 1.7 to 2.1 | 0.8 to 1.0 | 1.2 | 54.6 |
-| bin_b | 3 corners | 2.10 | 1.7 to 1.9 | 0.8 to 0.9 | 1.2 | 5.3 |
-| ramp_linearity | 3 corners | 16 ramps and a rundown | 2.3 to 2.5 | | | 7.2 |
-| headroom | 3 corners | 2 ramps and a rundown | 1.3 | | | 3.9 |
-| boost_loop, noise, startup, tac_loop | 3 corners each | ac, .noise, 30 us | 0.1 to 0.3 | | | 2.2 |
-| flow | once | OpenROAD, 2 threads | 1.7 | | | 1.7 |
+| conversion | 3 corners | 3.44 | 7.4 to 8.9 | 2.16 to 2.58 | 2 | 24.1 |
+| conversion_b | 3 corners | 2.39 | 3.8 to 4.1 | 1.60 to 1.71 | 1.5 | 11.8 |
+| vref_memory | ss_cold | 3.62 | 5.4 | 1.50 | 1.5 | 5.4 |
+| bin_a | 3 corners x 10 samples | 2.07 | 1.3 to 1.6 | 0.62 to 0.76 | 1.2 | 42.5 |
+| bin_b | 3 corners | 2.10 | 1.4 to 2.2 | 0.66 to 1.04 | 1.2 | 5.1 |
+| ramp_linearity | 3 corners | 16 ramps and a rundown | 2.6 to 2.8 | | | 8.1 |
+| model | 3 corners | block runs and 2 x 65,536 conversions of the model | 2.6 to 2.9 (about 4 of CPU) | | | 8.2 |
+| headroom | 3 corners | 2 ramps and a rundown | 1.2 | | | 3.5 |
+| boost_loop, noise, startup, tac_loop | 3 corners each | ac, .noise, 30 us | 0.1 to 0.3 | | | 1.9 |
+| flow | once | OpenROAD, 2 threads | 1.8 | | | 1.8 |
+| logic | once | 1.24 ms of RTL in Icarus | under 0.1 | | | under 0.1 |
 
-The whole-circuit testbenches run the logic through XSPICE, for which ngspice lowers the
+The whole-circuit testbenches carry the ramp gate's kit cells, which add about as many
+transistors as the core has, and the logic through XSPICE, for which ngspice lowers the
 truncation tolerance to 1. conversion_b and vref_memory restore ngspice's default of 7, which
 takes 41% fewer iterations. The conversion testbench takes 2, because larger tolerances leave
-every ramp about 0.8 LSB high, which moves absolute codes but not bin widths. bin_a and bin_b
-keep gear with steps of up to 0.3 ns, because cheaper steps each stopped one of the 30 mismatch
-samples. The conversion testbench at tt took 6.1 minutes in CI, above the 5 minutes a run aimed
-at for a whole-circuit testbench, and 6.7 minutes alone on one core while two other simulations
-ran. The profile, the tolerance study and the options tried are in doc/simulation_time.rst. The
-range polarity fault reruns bin_b at the three corners (3.1 minutes), and signoff/core.toml (DRC,
-LVS, extraction, core_gain and the layout fault) takes under a minute.
+every ramp about 0.8 LSB high, which moves absolute codes but not bin widths. conversion and
+conversion_b ran over their budgets of 2 and 1.5 minutes per simulated microsecond in this run
+(2.58 and 1.71 at worst), and the conversion testbench took 7.4 to 8.9 minutes a run against the
+5 minutes aimed at for a whole-circuit testbench; these budgets are missed and stated here. bin_a,
+bin_b, ramp_linearity and headroom leave the ramp gate out and drive ramp_on through a kit buffer.
+bin_a and bin_b keep gear with steps of up to 0.3 ns, because cheaper steps each stopped one
+mismatch sample. The model testbench runs its independent ngspice runs side by side, one thread
+each, and the model with the logic under Verilator. The profile, the tolerance study and the
+options tried are in doc/simulation_time.rst. The faults check reruns bin_b (range polarity) and
+the model testbench (reference divider) at the three corners, two corners at a time, and the
+logic testbench once; signoff/core.toml (DRC, LVS, extraction, core_gain and the layout fault)
+takes under a minute.
 
 ## Setting up
 
