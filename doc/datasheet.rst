@@ -142,8 +142,9 @@ follows the hit, and in range B the first clk40 rising edge after a clk40 fallin
 and clk40 are divided from clk160 in the logic. The arm flop samples hit_q on the arm edge and
 has one clk160 period to resolve. hit_q reaches it a delay d after the hit, the ramp gate's own
 delay from hit to hit_q (0.36 ns at tt, 0.57 ns at ss_cold and 0.25 ns at ff_hot in its block
-testbench) plus the logic's path into the arm flop with its setup time (0.58 ns at the flow's
-slow corner). T therefore spans 6.25 + d to 18.75 + d ns in range A and 12.5 + d to 37.5 + d ns
+testbench, schematic, `signoff sim benches/blocks.toml ramp_gate` at commit 38171f6) plus the
+logic's path into the arm flop with its setup time (0.58 ns at the flow's slow corner, routed
+logic, in the flow run of the clean-clone `.ci/run` of 87bd9d5). T therefore spans 6.25 + d to 18.75 + d ns in range A and 12.5 + d to 37.5 + d ns
 in range B. Cycles c0, c1 and so on are clk160 rising edges after the stop edge.
 
 .. list-table::

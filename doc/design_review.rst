@@ -92,6 +92,9 @@ listed after the first table.
        boost loop holds the input device's drain, and the model read 0.60, 0.34 and 0.68 LSB of INL
        at tt, ss_cold and ff_hot. With the upper leg shortened, vref falls to 0.30 V under the same
        tap, the long ramp falls 7.1% short, and the model read 4.6 and 3.7 LSB at tt and ss_cold.
+       These are `signoff sim` runs of patched copies of the tree at commit e35342d (tac_ramp on the schematic
+       leaves, the model testbench on the extracted core). In the faults check of the clean-clone
+       run of cf9fef5 the planted fault read 3.67 to 5.94 LSB of INL.
    * - R10
      - serious
      - The 2 LSB conversion error at tt had no budget for gain error, and one hit sat on a bin

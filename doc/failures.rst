@@ -412,8 +412,8 @@ Cost of the ramp gate in the block testbenches
    time, over the 30 and 150 aimed at. bin_a, bin_b, ramp_linearity and headroom test the core
    and the bias tree, and the ramp gate's edges cancel in what they measure, so they now drive
    ramp_on through a kit buffer into bustac without its ramp gate (written by the Makefile from
-   spice/bustac.spice), as they did before the gate. bin_a at tt took 84 s in place of 106 s and
-   read the same 97.70 ps. The whole-circuit testbenches keep the ramp gate.
+   spice/bustac.spice), as they did before the gate. bin_a at tt without mismatch took 84 s
+   (`signoff sim` at 87bd9d5) in place of 106 s (at 38171f6) and read the same 97.70 ps. The whole-circuit testbenches keep the ramp gate.
 
 Fine steps in the ramp gate testbench
    With steps of 2 ps the transient of ramp_gate stopped at tt with 'timestep too small' at the
@@ -459,7 +459,9 @@ Fixed code range of the model testbench
 Code error at ss_cold against the corner spread
    With the ramp gate and matched edges, conversion at ss_cold read 30, 78 and 139 for ideal 31,
    80 and 140 (2.02 LSB, against 2 LSB for conversion_error_corners), while tt read 31, 79 and 139
-   (1.01 LSB). A scratch run put one more kit buffer in the stop clock path of the ramp gate, which
+   (1.01 LSB), in `signoff sim` runs of 786e534 on the extracted core and again in the clean-clone
+   run of 87bd9d5. A scratch run of 116e314 with the ramp gate's netlist edited by hand put one
+   more kit buffer in the stop clock path of the ramp gate, which
    makes the stop 54, 85 and 40 ps later than the start at tt, ss_cold and ff_hot. It read 31, 80
    and 140 at tt (0.02 LSB), 31, 79 and 140 at ss_cold (1.02 LSB) and 33, 81 and 140 at ff_hot
    (1.97 LSB, two codes high at hit 1 with a bin width of 99.48 ps). The offset of the codes runs
