@@ -11,7 +11,7 @@ BENCHES := conversion conversion_b vref_memory bin_a bin_b ramp_linearity noise 
 BLOCK_BENCHES := bias_op tac_ramp ramp_source_op sampler_hold comparator ramp_gate ctrl_cosim
 
 .PHONY: all netlists core layout picture rtl conversion conversion_b_mismatch test test-python test-rtl signoff \
-	results readme datasheet $(BENCHES:%=bench-%) $(BLOCK_BENCHES:%=bench-%) crossed comparator-offset flow
+	results readme datasheet $(BENCHES:%=bench-%) $(BLOCK_BENCHES:%=bench-%) crossed comparator-offset hold-step flow
 all: netlists core layout rtl
 
 netlists: $(NETLISTS)
@@ -116,6 +116,13 @@ comparator-offset: netlists
 	@mkdir -p build/offset
 	signoff sim -j 2 benches/blocks.toml comparator_offset --corner tt --samples 30 > build/offset/run.log 2>&1
 	python3 benches/offset_report.py build/offset/run.log doc/comparator_offset.rst
+
+# hold step of the 16 held ramps at typical, recorded in doc/
+HOLD_STEP_RUN := build/signoff/bustac.sim.ramp_linearity/spec/ramp_linearity/tt
+hold-step: all
+	signoff sim signoff/bustac.toml ramp_linearity --corner tt
+	python3 benches/hold_step_report.py $(HOLD_STEP_RUN)/post.log doc/hold_step.rst \
+	  "make hold-step at commit $$(git describe --always --dirty) on $$(date -u +%Y-%m-%d)"
 
 # the control logic through the stock OpenROAD flow, into build/flow
 flow:

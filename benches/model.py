@@ -89,13 +89,20 @@ def curvature_deck(folder):
         '  set number = "$&next"',
         "  alterparam tramp = $ramp",
         "  reset",
-        "  save v(ramp_on) v(v0) v(vref)",
+        "  save v(ramp_on) v(rd) v(v0) v(vref)",
         "  tran 0.1n $&tend 0 1n",
         "  let mid = logic_level / 2",
         "  let over = v(v0) - v(vref)",
         "  meas tran width trig v(ramp_on) val=mid rise=1 targ v(ramp_on) val=mid fall=1",
-        "  meas tran held find over at=$&thold",
-        "  meas tran reference find v(vref) at=$&thold",
+        "",
+        "  * held on the ramp's own restore before the first comparator clock, taken back to rd",
+        "  meas tran restore_start when v(rd)=mid rise=1",
+        "  let early = restore_start + 4n",
+        "  let late = restore_start + 5.75n",
+        "  meas tran early_level find over at=$&early",
+        "  meas tran late_level find over at=$&late",
+        "  let held = early_level - (late_level - early_level) * 4 / 1.75",
+        "  meas tran reference find v(vref) at=$&early",
         '  echo "ramp$number = $&width"',
         '  echo "held$number = $&held"',
         "  if $number = 1",
@@ -121,47 +128,6 @@ def curvature_deck(folder):
         'echo "rundown_start = $&start"',
         'echo "logic_level = $&logic_level"',
         f'echo "ramps = {len(RAMPS)}"',
-        ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def bin_deck(folder):
-    """Two ramps, each through its whole restore, as the transistor bin width beside the model's."""
-    lines = ["transistor bin width, range A"] + conversion_circuit(folder) + [
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "set ramps = ( 6.5e-9 18.5e-9 )",
-        "set number = 0",
-        "foreach ramp $ramps",
-        "  let next = $number + 1",
-        '  set number = "$&next"',
-        "  alterparam tramp = $ramp",
-        "  reset",
-        "  save v(ramp_on) v(rd) v(clk_cmp) v(cmp_read) v(v0) v(vref)",
-        "  let mid = logic_level / 2",
-        "  stop when time > $&trd when v(cmp_read) > $&mid",
-        "  tran 0.1n $&tend 0 0.3n",
-        "",
-        "  * the run goes on for 40 ns after the decision, so the crossing stays in the record",
-        "  let decided = time[length(time) - 1]",
-        "  if decided < tend - 1n",
-        "    let until = decided + 40n",
-        "    delete all",
-        "    stop when time > $&until",
-        "    resume",
-        "  end",
-        "  delete all",
-        "  let over = v(v0) - v(vref)",
-        "  meas tran width trig v(ramp_on) val=mid rise=1 targ v(ramp_on) val=mid fall=1",
-        "  meas tran start when v(rd)=mid rise=1",
-        "  let clock = v(clk_cmp)",
-        "  wrdata bin_rundown{$number}.txt over clock",
-        '  echo "bin_ramp$number = $&width"',
-        '  echo "bin_rundown$number = $&start"',
-        "end",
-        'echo "bin_logic_level = $&logic_level"',
         ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -321,19 +287,6 @@ class SpiceError(Exception):
         self.tail = tail
 
 
-def bin_width(folder, values):
-    ramps = measure.need(values, "bin_ramp1", "bin_ramp2")
-    starts = measure.need(values, "bin_rundown1", "bin_rundown2")
-    threshold = measure.need(values, "bin_logic_level")[0] / 2
-    restores = []
-    for index, start in enumerate(starts, 1):
-        columns = measure.read_columns((folder / f"bin_rundown{index}.txt").read_text(errors="replace"),
-                                       ["time", "over", "clock"])
-        crossing = measure.crossing_at_edges(columns["time"], columns["over"], columns["clock"], threshold, 0.0, start)
-        restores.append((crossing - start) * 1e9)
-    return measure.bin_width_ps([ramp * 1e9 for ramp in ramps], restores)
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
@@ -345,12 +298,10 @@ def main():
         with ThreadPoolExecutor(max_workers=3) as pool:
             curvature = pool.submit(run_spice, folder, "curvature", curvature_deck(folder), spent)
             comparator = pool.submit(run_spice, folder, "comparator", comparator_deck(folder), spent)
-            bins = pool.submit(run_spice, folder, "bin", bin_deck(folder), spent)
             values = curvature.result()
             ends = measure.need(values, "held1", f"held{len(RAMPS)}")
             values.update(run_spice(folder, "blocks", block_deck(folder, sum(ends) / 2), spent))
             values.update(comparator.result())
-            transistor_ps = bin_width(folder, bins.result())
     except SpiceError as error:
         sys.stdout.write(error.tail)
         raise SystemExit(str(error)) from None
@@ -384,8 +335,8 @@ def main():
     except measure.MeasureError as error:
         raise SystemExit(f"error: {error}") from None
 
-    figures["bin_a_transistor_ps"] = transistor_ps
-    figures["bin_error_pct"] = model_fit.bin_error_pct(figures["bin_a_model_ps"], transistor_ps)
+    figures["bin_a_transistor_ps"] = fit["transistor_bin_ps"]
+    figures["bin_error_pct"] = model_fit.bin_error_pct(figures["bin_a_model_ps"], fit["transistor_bin_ps"])
     figures.update({
         "r_i_a": params["CURRENT_RATIO_A"], "r_i_b": params["CURRENT_RATIO_B"], "r_c": params["CAP_RATIO"],
         "r_i_a_mid": fit["ratio_mid_a"], "r_i_b_mid": fit["ratio_mid_b"],

@@ -77,6 +77,18 @@ def held_error_lsb(ramp_ns, held_v, range_name="a"):
     return worst / abs(slope) / RANGES[range_name]["lsb_ns"]
 
 
+def hold_steps_lsb(ramp_ns, held_v, sampled_v, range_name="a"):
+    """Hold step of each level (held minus sampled) in LSB of the held ramp, and its spread."""
+    if len(sampled_v) != len(held_v):
+        raise MeasureError("every held level needs its sampled level")
+    slope, _, _ = best_line(ramp_ns, held_v)
+    if slope == 0:
+        raise MeasureError("the held voltage does not move with the ramp")
+    lsb_v = abs(slope) * RANGES[range_name]["lsb_ns"]
+    steps = [(held - sampled) / lsb_v for held, sampled in zip(held_v, sampled_v)]
+    return steps, max(steps) - min(steps)
+
+
 def restore_error_lsb(ramp_ns, restore_ns, range_name="a"):
     """Largest deviation of the restore times from their best line, in LSB of the ramp time."""
     slope, _, worst = best_line(ramp_ns, restore_ns)

@@ -123,7 +123,7 @@ def parameters(values, rundown_columns):
         "SLOW_CURRENT": _positive("I_S", slow_a),
         "HOLD_CAP": _positive("capacitance on v0", hold_cap),
     }, {"restore_slope": slope, "fit_residual_ns": worst, "ratio_mid_a": mid_a, "ratio_mid_b": mid_b,
-        "middle_ns": middle}
+        "middle_ns": middle, "transistor_bin_ps": measure.bin_width_ps([ramps[0], ramps[-1]], [restores[0], restores[-1]])}
 
 
 def iverilog_options(params, top=TOP):

@@ -28,7 +28,12 @@ def linearity(values, folder, count):
     start = measure.need(values, "rundown_start")[0]
     finish = _rundown(folder, "rundown.txt", values, 0.0, start)
     restores = [(finish - _rundown(folder, "rundown.txt", values, level, start)) * 1e9 for level in held]
-    return {"error_lsb": measure.held_error_lsb(ramps, held), "restore_error_lsb": measure.restore_error_lsb(ramps, restores)}
+    sampled = measure.need(values, *(f"sampled{index}" for index in range(1, count + 1)))
+    steps, spread = measure.hold_steps_lsb(ramps, held, sampled)
+    for ramp, before, level, step in zip(ramps, sampled, held, steps):
+        print(f"ramp {ramp:.3f} ns: sampled {1e3 * before:.2f} mV, held {1e3 * level:.2f} mV, hold step {step:+.2f} LSB")
+    return {"error_lsb": measure.held_error_lsb(ramps, held), "restore_error_lsb": measure.restore_error_lsb(ramps, restores),
+            "hold_step_first_lsb": steps[0], "hold_step_last_lsb": steps[-1], "hold_step_spread_lsb": spread}
 
 
 def hit(values, index, range_name):

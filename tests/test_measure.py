@@ -42,6 +42,23 @@ def test_held_error_in_lsb():
     assert 0.85 < measure.held_error_lsb(ramps, held) < 1.0
 
 
+def test_hold_steps_in_lsb_either_order():
+    ramps = [6.5 + 0.8 * index for index in range(16)]
+    slope = -0.0123
+    lsb = abs(slope) * measure.RANGES["a"]["lsb_ns"]
+    sampled = [slope * ramp for ramp in ramps]
+    held = [level - 2 * lsb for level in sampled]
+    steps, spread = measure.hold_steps_lsb(ramps, held, sampled)
+    assert steps[0] == pytest.approx(-2, rel=0.02) and spread == pytest.approx(0, abs=1e-9)
+    held[-1] -= lsb
+    steps, spread = measure.hold_steps_lsb(ramps, held, sampled)
+    assert spread == pytest.approx(1, rel=0.1) and steps[-1] < steps[0]
+    held.reverse(), sampled.reverse()
+    assert measure.hold_steps_lsb(ramps[::-1], held, sampled)[1] == pytest.approx(spread)
+    with pytest.raises(measure.MeasureError):
+        measure.hold_steps_lsb(ramps, held, sampled[:-1])
+
+
 def test_restore_error_in_lsb_either_sign():
     ramps = [6.5 + 0.8 * index for index in range(16)]
     for sign in (1, -1):
