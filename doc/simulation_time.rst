@@ -45,7 +45,13 @@ trap, steps of at most 0.3 ns      13,992        97.715           +0.02%; 1 of 1
 trap, steps of at most 1 ns        10,843        97.694           one sample of 30 stopped
 clock source edges of 400 ps       13,326        none             'timestep too small' at iref
 clock from a sine source           8,014         none             the first rundown stopped early
+clock as a tanh of a cosine        not counted   97.691           4.6% more CPU time (213 s against 204 s)
 ================================== ============= ================ ======================================
+
+The tanh clock has no breakpoints, with 100 ps edges into the same kit buffer. It ran beside the
+pulse source, both at tt without mismatch on the extracted core at commit 8ecb8e1 while about six
+other runs shared the machine, and took more CPU time, so the time points of a rundown come from
+the kit buffer and the comparator's regeneration rather than from the source's breakpoints.
 
 With trap and steps of up to 1 ns, all 10 mismatch samples converged at ff_hot and at ss_cold,
 but in a whole `signoff run` one of the 30 samples (tt, sample 2) stopped with 'timestep too
@@ -133,7 +139,10 @@ each clk cycle over 65,536 conversions, and about 85 s in the clean-clone run of
 whole CI took 32.7 minutes and 160 minutes of CPU time. The testbench top now runs under
 Verilator, which builds in about 8 s and runs a range in about 10 s. A test holds the two
 simulators to within two counts per code on 4,096 arrivals, one at each edge of a code, where the
-draw inside a slot decides the code. The held ramps, the comparator's trip and the two conversions of the
-transistor bin width run side by side, one ngspice thread each, and so do the two ranges of the
-model, so a run at tt takes 2.0 minutes and 3.9 minutes of CPU time. The reference
+draw inside a slot decides the code. The held ramps and the comparator's trip run side by side, one ngspice thread each, and so do
+the two ranges of the model. The transistor bin width was taken from two further conversions of
+6.5 and 18.5 ns until commit 09f504b. It is now the secant of the shortest and the longest held
+ramp in the curvature's own rundown, since each held level is read on its ramp's own restore
+(97.72 ps at tt against 97.70 ps from bin_a), which saves those 69 s of CPU time in every model
+run and in each of the three reruns of the reference divider fault. The reference
 divider fault reruns the testbench at the three corners in the faults check.

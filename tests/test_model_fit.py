@@ -104,6 +104,11 @@ def test_parameters_from_block_values():
     assert params["HOLD_CAP"] == pytest.approx(1.3e-12)
     assert fit["restore_slope"] == pytest.approx(0.0128 / 2e-4, rel=1e-3)
 
+    # secant of the shortest and the longest held ramp in the one rundown
+    levels = held_levels(BEND)
+    secant = (levels[0] - levels[-1]) / 2e-4 / (RAMPS[-1] - RAMPS[0])
+    assert fit["transistor_bin_ps"] == pytest.approx(1000 * 6.25 / secant, rel=1e-4)
+
 
 @pytest.mark.parametrize("changes, message", [
     ({"held7": None}, "no value for held7"),

@@ -85,13 +85,20 @@ fast corners with a 5% derate. The model testbench (benches/model.py) fits the p
 real-number model at each corner from block runs of the bias tree, the extracted core and the
 comparator, runs the model with bustac_ctrl under Verilator on 65,536 stratified hits in each range
 (benches/model_histogram.sv), and takes DNL and INL from the code histograms with
-bustac.linearity. Its mean bin width in range A is compared with a transistor bin width from two
-conversions of the same circuit. The logic testbench (tests/rtl) runs bustac_ctrl around the
+bustac.linearity. Its mean bin width in range A is compared with the transistor bin width of the
+shortest and the longest of its 16 held ramps, each held level read on that ramp's own restore and
+both restored in one rundown of the same circuit. The logic testbench (tests/rtl) runs bustac_ctrl around the
 real-number model of bustac in Icarus and checks every code against the ideal code of its ramp.
+
+ramp_linearity and the model read each held level where the count starts. The plate switch closes
+and I_S turns on together at rd, and the sampler's drivers settle 2 ns (tt) to 4 ns (ss_cold)
+after it, so the level is read on the ramp's own restore from 4 to 5.75 ns after rd, before the
+first comparator clock, and taken back along that line to rd.
 
 Further records, each run outside CI and written down with its run: the crossed corners of
 every block (doc/crossed_corners.rst), the comparator's offset over 30 mismatch samples
 (doc/comparator_offset.rst), the conversion_b mismatch run (doc/conversion_b_mismatch.rst), the
+hold step of the 16 held ramps at tt (doc/hold_step.rst, `make hold-step`), the
 simulation-time study (doc/simulation_time.rst), the design review (doc/design_review.rst) and
 the design failures (doc/failures.rst).
 
