@@ -6,23 +6,11 @@ ramp source current, range B, headroom and switching glitch
 
 vdd vdd 0 {vdd}
 
-* bias masters, four cascoded units at 0.25 ua each
-ibias vbp 0 1u
-xbm1 bm1 vbp vdd vdd sg13_lv_pmos w=1u l=9u
-xbm2 bm2 vbp vdd vdd sg13_lv_pmos w=1u l=9u
-xbm3 bm3 vbp vdd vdd sg13_lv_pmos w=1u l=9u
-xbm4 bm4 vbp vdd vdd sg13_lv_pmos w=1u l=9u
-xbc1 vbp vbpc bm1 vdd sg13_lv_pmos w=1u l=1u
-xbc2 vbp vbpc bm2 vdd sg13_lv_pmos w=1u l=1u
-xbc3 vbp vbpc bm3 vdd sg13_lv_pmos w=1u l=1u
-xbc4 vbp vbpc bm4 vdd sg13_lv_pmos w=1u l=1u
-
-* long diode for vbpc, about 0.1 v of margin on the unit source at every corner
-icas vbpc 0 0.25u
-xbcas vbpc vbpc vdd vdd sg13_lv_pmos w=1u l=32u
-
-* range b pulls vbp_hi to vdd
-bhi vbp_hi 0 v = v(vbp) + {rangeb} * (v(vdd) - v(vbp))
+* unit and cascode bias from the bias tree, range_q through 1 kohm
+iref vdd iref 5u
+vrange range_level 0 {rangeb*vdd_dig}
+rrange range_level range_q 1k
+xbias vdd 0 iref range_q vbp vbp_hi vbpc vbnc vbpl vbplc vref vbnp bias
 
 * ramp_on through 1 kohm
 vdrive drive 0 pwl(0 0 {ton} 0 {ton+tedge} {vdd_dig} {toff} {vdd_dig} {toff+tedge} 0)

@@ -6,20 +6,10 @@ sampler pedestal, slow current and restore slope
 
 vdd vdd 0 {vdd}
 
-* bias masters, four cascoded units at 0.25 ua each
-ibias vbp 0 1u
-xbm1 bm1 vbp vdd vdd sg13_lv_pmos w=1u l=9u
-xbm2 bm2 vbp vdd vdd sg13_lv_pmos w=1u l=9u
-xbm3 bm3 vbp vdd vdd sg13_lv_pmos w=1u l=9u
-xbm4 bm4 vbp vdd vdd sg13_lv_pmos w=1u l=9u
-xbc1 vbp vbpc bm1 vdd sg13_lv_pmos w=1u l=1u
-xbc2 vbp vbpc bm2 vdd sg13_lv_pmos w=1u l=1u
-xbc3 vbp vbpc bm3 vdd sg13_lv_pmos w=1u l=1u
-xbc4 vbp vbpc bm4 vdd sg13_lv_pmos w=1u l=1u
-
-* long diode for vbpc, about 0.1 v of margin on the unit source at every corner
-icas vbpc 0 0.25u
-xbcas vbpc vbpc vdd vdd sg13_lv_pmos w=1u l=32u
+* unit and cascode bias from the bias tree
+iref vdd iref 5u
+rrange range_q 0 1k
+xbias vdd 0 iref range_q vbp vbp_hi vbpc vbnc vbpl vbplc vref vbnp bias
 
 * smp falls and rd rises one clock later, each through 1 kohm
 vsmp smp_drive 0 pwl(0 {vdd_dig} {tsmp} {vdd_dig} {tsmp+tedge} {vdd_dig*(1-smp_low)})
@@ -42,7 +32,7 @@ vin_level in_level 0 0.325
 vin_meter in_level in_feed 0
 rin in_feed vin 100
 cin vin 0 330f
-xfast vdd 0 vbp vbp vbpc ramp_on vin ramp_source
+xfast vdd 0 vbp vbp_hi vbpc ramp_on vin ramp_source
 
 .control
 set num_threads=1

@@ -276,7 +276,7 @@ T {1.4u wide for 68 to 90 mV of source margin at four unit currents} 130 595 0 0
 T {four unit cascodes} 130 690 0 0 0.2 0.2 {}
 T {tac load bias} -60 860 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MLR w=1u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 240 1000 0 0 {name=RP w=0.5u l=423u b=0 m=1 model=rppd spiceprefix=X body=vss}
+C {sg13g2_pr/rppd.sym} 240 1000 0 0 {name=RP w=0.5u l=680u b=0 m=1 model=rppd spiceprefix=X body=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 220 1100 0 0 {name=MLCR w=0.5u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 1000 20 970 {lab=vdd}
 N 20 970 20 940 {lab=vdd}
@@ -298,13 +298,13 @@ C {lab_pin.sym} -60 940 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 80 1060 0 1 {name=l42 lab=vbpl}
 C {lab_wire.sym} 240 1050 0 0 {name=l43 lab=pdrop}
 C {lab_pin.sym} 300 1160 0 1 {name=l44 lab=vbplc}
-T {load vsd, 0.22 V at 1 uA} 370 990 0 0 0.2 0.2 {}
+T {load vsd near 0.3 V at 1 uA, 60 mV or more of margin} 370 990 0 0 0.2 0.2 {}
 T {reference voltage} -120 1260 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 1 {name=MVR w=1u l=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 120 1400 0 0 {name=MVS w=2u l=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 120 1520 0 0 {name=MVD w=20u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 140 1620 0 0 {name=RV1 w=0.5u l=194u b=0 m=1 model=rppd spiceprefix=X body=vss}
-C {sg13g2_pr/rppd.sym} 140 1720 0 0 {name=RV2 w=0.5u l=75u b=0 m=1 model=rppd spiceprefix=X body=vss}
+C {sg13g2_pr/rppd.sym} 140 1620 0 0 {name=RV1 w=0.5u l=183u b=0 m=1 model=rppd spiceprefix=X body=vss}
+C {sg13g2_pr/rppd.sym} 140 1720 0 0 {name=RV2 w=0.5u l=86u b=0 m=1 model=rppd spiceprefix=X body=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1640 0 0 {name=MVF w=30u l=0.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1420 1710 0 0 {name=CVG w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1680 1750 0 0 {name=CV1 w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
@@ -404,7 +404,7 @@ C {lab_wire.sym} 360 1640 0 0 {name=l51 lab=vfilt}
 C {lab_pin.sym} 1580 1640 0 1 {name=l52 lab=vss}
 C {lab_pin.sym} 0 1780 0 0 {name=l53 lab=vss}
 C {lab_pin.sym} 2720 1720 0 1 {name=l54 lab=vref}
-T {vbnc tap near 0.15 V} -100 1690 0 0 0.2 0.2 {}
+T {vbnc tap near 0.17 V, centres the input and cascode margins at ff_hot} -100 1690 0 0 0.2 0.2 {}
 T {reference filter} 380 1460 0 0 0.4 0.4 {}
 T {with the generator and seven units near 0.55 us} 380 1500 0 0 0.2 0.2 {}
 T {filter unit, also keeps the follower
