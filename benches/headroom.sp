@@ -13,6 +13,8 @@ set fast = ( xms1 xms2 xms3 xms4 xms5 xms6 xms7 xms8 xms9 xms10 xms11 xms12 xms1
 set fast = ( $fast xmc1 xmc2 xmc3 xmc4 xmc5 xmc6 xmc7 xmc8 xmc9 xmc10 xmc11 xmc12 xmc13 xmc14 xmc15 xmc16 )
 set slow = ( xmss xmsc )
 set integrator = ( xmin.nsg13_lv_nmos xmcn.nsg13_lv_nmos xmlp.nsg13_lv_pmos xmcp.nsg13_lv_pmos )
+* the boost amplifier is printed apart and judged by boost_loop, because its output pair's room is
+* one pair Vsg less one cascode Vgs and does not follow the bias lines
 set boost = ( xmbn1.nsg13_lv_pmos xmbn2.nsg13_lv_pmos xmbn5.nsg13_lv_pmos )
 set boost = ( $boost xmbn3.nsg13_lv_nmos xmbn4.nsg13_lv_nmos )
 set worst = 1

@@ -468,3 +468,46 @@ Code error at ss_cold against the corner spread
    from about -1.5 LSB at ss_cold to about +1.5 LSB at the low codes of ff_hot, so a shift of the
    stop edge moves the miss from one corner to the other, and the matched edges were kept. The row
    stays open until the corner spread of the ramp source's intercept and of the gain is reduced.
+
+Integrator headroom
+-------------------
+
+From headroom (core from its schematic leaves), tac_ramp at the crossed corners, and scratch
+runs of a 19 ns ramp into the bias tree and the integrator with C0 on vout, named where they
+appear.
+
+Input device in triode at rest
+   With the vbnc tap at 0.15 V the boost loop held the input device's drain at about 0.14 V at
+   rest and dipped to 0.11 V at the start of each ramp, so headroom (integrator_headroom_mv) read
+   -36.6 mV at tt and -71.0 mV at ff_hot, both on the input device, at 8ecb8e1. The tap was
+   moved up (RV1 183u, RV2 86u, the same total, so vref keeps its generator), and headroom at
+   f70fd80 reads -19.3 mV at tt (cascode), -5.8 mV at ss_cold (cascode) and -52.1 mV at ff_hot
+   (input device). An uncommitted tap of 95u read -34.6 mV at tt and -58.6 mV at ff_hot in the
+   same testbench, both on the cascode. Scratch runs of the
+   core's 19 ns ramp put the balance between the two devices at ff_hot near 86u, so no tap
+   brings the ff_hot figure much higher.
+
+Input pair against the lowest output
+   The input device and the cascode share the room between vss and the lowest vout, which is
+   vref less the full-scale swing (0.29 V at ff_hot and 0.31 V at tt in scratch runs of the core). Their
+   saturation voltages at 60 uA are 0.163 and 0.170 V at ff_hot (0.146 and 0.150 V at tt), so
+   at ff_hot their sum is larger than the room itself and no tap keeps both saturated. Scratch
+   runs of the 19 ns ramp with the tap centred gave -28 mV at ff_hot with the input device and
+   cascode twice as wide (40u and 32u) and -21 mV with them four times as wide, because at 85 C
+   the saturation voltage approaches about 0.135 V at any width. 50 mV on both needs about
+   0.43 V below the lowest vout at ff_hot, so vref, the swing or the stack must change. This is
+   open (integrator_headroom in signoff/pending).
+
+Load in triode at ff_hot
+   The load kept -41 mV at ff_hot and -49 mV at ff_low_hot (scratch runs), because the 423u
+   rppd in the load cascode leg gave it only about 0.19 V of Vsd, under its 0.23 V saturation
+   voltage, while the load cascode kept over 0.3 V. The leg is now 680u, and in scratch runs of
+   the core's 19 ns ramp and hold at f70fd80 the load keeps 104, 124 and 71 mV and its cascode
+   117, 54 and 238 mV (tt, ss_cold, ff_hot).
+
+Margins masked with a redirection
+   The first integrator scan in headroom built its time window as (time < thit). ngspice's
+   control language takes < in a let as a redirection, so every let failed and each device
+   kept the least margin of the steering device measured before it (-134 mV at tt) without an
+   error. The window is now written with lt, and margin and least are preset to values that
+   stop the run when a let fails.
