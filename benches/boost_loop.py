@@ -9,7 +9,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-STATES = ("track", "hold", "reset")
+STATES = ("track", "ramp", "hold", "reset")
+PREFIX = {"track": "t", "ramp": "p", "hold": "h", "reset": "r"}
+LOADS = Path(__file__).resolve().parent / "loop_loads.inc"
 DROPS = (0.0, 0.139, 0.278)
 
 
@@ -27,46 +29,59 @@ def cut_tac(netlist):
 
 
 def copy(name, state, inject):
-    """One copy of the integrator with its own bias tree: inject is 'v' or 'i'."""
-    rst = "{vdd_dig}" if state == "reset" else "0"
+    """One copy of the integrator with its own bias tree and the loads of the core: inject is 'v' or 'i'."""
+    rst = "high_s" if state == "reset" else "low_s"
+    ramp = "high_s" if state == "ramp" else "low_s"
+    smp = "high_s" if state in ("track", "ramp") else "low_s"
     vac, iac = ("1", "0") if inject == "v" else ("0", "1")
     lines = [
         f"iref_{name} vdd iref_{name} 5u",
         f"xbias_{name} vdd 0 iref_{name} range_q vbp_{name} vbp_hi_{name} vbpc_{name} vbnc_{name} vbpl_{name}"
         f" vbplc_{name} vref_{name} vbnp_{name} bias",
-        f"vrst_{name} rst_{name} 0 {rst}",
+        f"xbrst_{name} rst_{name} {rst} vdd_dig 0 sg13g2_buf_2",
         f"xtac_{name} vdd 0 vbnc_{name} vbpl_{name} vbplc_{name} vref_{name} rst_{name} vin_{name} vout_{name}"
         f" gn_{name} gl_{name} tac_cut",
+        f"xload_{name} vdd 0 vdd_dig vbp_{name} vbp_hi_{name} vbpc_{name} {ramp} {smp} vin_{name} vout_{name}"
+        f" v0_{name} tac_loads",
         f"vinj_{name} gn_{name} gl_{name} dc 0 ac {vac}",
         f"iinj_{name} 0 gn_{name} dc 0 ac {iac}",
-        f"cw_vin_{name} vin_{name} 0 4f",
-        f"cw_vout_{name} vout_{name} 0 12f",
     ]
-    if state == "track":
-        lines += [f"xc0_{name}{k} vout_{name} 0 cap_cmim w=14u l=14u m=1" for k in range(4)]
+    if smp == "low_s":
+        lines += [f"lv0_{name} v0_{name} held 1g"]
     if state != "reset":
         lines += [f"lb_{name} vout_{name} dc_{name} 1g", f"vs_{name} dc_{name} vin_{name} dc 0"]
     return lines
 
 
+def fixture(header, netlist_path):
+    """Includes, supplies and the logic levels that the kit buffers of every copy take."""
+    stdcell = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    return [f'.include "{header}"', f'.include "{netlist_path}"', f'.include "{stdcell}"', f'.include "{LOADS}"',
+            "vdd vdd 0 {vdd}", "vdig vdd_dig 0 {vdd_dig}", "vlow low_s 0 0", "vhigh high_s 0 {vdd_dig}",
+            "rrange range_q 0 1k"]
+
+
 def deck(header, netlist_path, cut_path):
-    lines = ["boost loop of the integrator cascode", f'.include "{header}"', f'.include "{netlist_path}"',
-             f'.include "{cut_path}"', "vdd vdd 0 {vdd}", "rrange range_q 0 1k"]
+    lines = ["boost loop of the integrator cascode"] + fixture(header, netlist_path) + [
+        f'.include "{cut_path}"',
+        "* v0 keeps a held level of its own while the sampler's switches are open",
+        "vheld held 0 0.4"]
     for state in STATES:
-        lines += copy(f"{state[0]}v", state, "v") + copy(f"{state[0]}i", state, "i")
+        lines += copy(f"{PREFIX[state]}v", state, "v") + copy(f"{PREFIX[state]}i", state, "i")
+    moving = [PREFIX[state] for state in STATES if state != "reset"]
     lines += [".option method=gear reltol=1e-4",
               ".control", "set num_threads=1", "set pm_least = 360", "set failed = 0", "op",
-              "let top_t = v(vref_tv) - v(vin_tv)", "let top_h = v(vref_hv) - v(vin_hv)",
-              'set top_t = "$&top_t"', 'set top_h = "$&top_h"']
+              "let held_level = v(vref_hv) - 0.139", "alter vheld dc=$&held_level"]
+    for prefix in moving:
+        lines += [f"let top_{prefix} = v(vref_{prefix}v) - v(vin_{prefix}v)", f'set top_{prefix} = "$&top_{prefix}"']
     for drop in DROPS:
-        lines += [f"let shift_t = $top_t - {drop}", f"let shift_h = $top_h - {drop}",
-                  'set shift_t = "$&shift_t"', 'set shift_h = "$&shift_h"',
-                  "alter vs_tv dc=$shift_t", "alter vs_ti dc=$shift_t",
-                  "alter vs_hv dc=$shift_h", "alter vs_hi dc=$shift_h",
-                  "ac dec 40 1k 20g"]
-        states = STATES if drop == DROPS[0] else STATES[:2]
+        for prefix in moving:
+            lines += [f"let shift = $top_{prefix} - {drop}", 'set shift = "$&shift"',
+                      f"alter vs_{prefix}v dc=$shift", f"alter vs_{prefix}i dc=$shift"]
+        lines += ["ac dec 40 1k 20g"]
+        states = STATES if drop == DROPS[0] else STATES[:-1]
         for state in states:
-            v, i = f"{state[0]}v", f"{state[0]}i"
+            v, i = f"{PREFIX[state]}v", f"{PREFIX[state]}i"
             tag = f"{state}_{int(drop * 1000)}"
             lines += [
                 f"let iv1 = i(vinj_{v})", f"let iv2 = i(vinj_{i})",
@@ -88,27 +103,19 @@ def deck(header, netlist_path, cut_path):
 
 
 def ramp_deck(header, netlist_path):
-    """An 18.5 ns ramp into the integrator with C0 attached, for the slope's settling."""
-    return f"""boost loop settling in a ramp
-.include "{header}"
-.include "{netlist_path}"
-vdd vdd 0 {{vdd}}
-iref vdd iref 5u
-rrange range_q 0 1k
-xbias vdd 0 iref range_q vbp vbp_hi vbpc vbnc vbpl vbplc vref vbnp bias
-xtac vdd 0 vbnc vbpl vbplc vref rst vin vout tac
-xc0a vout 0 cap_cmim w=14u l=14u m=1
-xc0b vout 0 cap_cmim w=14u l=14u m=1
-xc0c vout 0 cap_cmim w=14u l=14u m=1
-xc0d vout 0 cap_cmim w=14u l=14u m=1
-cw_vin vin 0 4f
-cw_vout vout 0 12f
-vrst rst_src 0 pwl(0 {{vdd_dig}} 20n {{vdd_dig}} 20.1n 0)
-rrst rst_src rst 1k
-iramp 0 vin pwl(0 0 60n 0 60.1n 4u 78.5n 4u 78.6n 0)
-.option method=gear reltol=1e-4
-.save v(vout)
-.control
+    """An 18.5 ns ramp from the ramp source into the integrator while C0 tracks, for the slope's settling."""
+    lines = ["boost loop settling in a ramp"] + fixture(header, netlist_path) + [
+        "iref vdd iref 5u",
+        "xbias vdd 0 iref range_q vbp vbp_hi vbpc vbnc vbpl vbplc vref vbnp bias",
+        "vrst rst_s 0 pwl(0 {vdd_dig} 20n {vdd_dig} 20.1n 0)",
+        "vramp ramp_s 0 pwl(0 0 60n 0 60.1n {vdd_dig} 78.5n {vdd_dig} 78.6n 0)",
+        "xbrst rst rst_s vdd_dig 0 sg13g2_buf_2",
+        "xtac vdd 0 vbnc vbpl vbplc vref rst vin vout tac",
+        "xload vdd 0 vdd_dig vbp vbp_hi vbpc ramp_s high_s vin vout v0 tac_loads",
+        ".option method=gear reltol=1e-4",
+        ".save v(vout)",
+    ]
+    return "\n".join(lines) + "\n" + """.control
 set num_threads=1
 tran 5p 80n
 let late = 0
@@ -151,7 +158,8 @@ def main():
     text += run(folder, "boost_ramp", ramp_deck(header, netlist_path))
     lines = [line for line in text.splitlines() if re.match(r"^(\w+_\d+: |boost_margin_deg|ramp_settle_ns)", line)]
     print("\n".join(lines))
-    if any("failed" in line for line in lines) or len(lines) < 9:
+    expected = len(STATES) + (len(DROPS) - 1) * (len(STATES) - 1) + 2
+    if any("failed" in line for line in lines) or len(lines) < expected:
         raise SystemExit("a loop or settling measure failed")
 
 
