@@ -4,22 +4,26 @@ noise: rms single-shot time noise of one conversion, estimated from .noise
 * below is a .noise run of one block held at the bias of the phase in which its noise is kept.
 * jitter_ps is an estimate, and it leaves out quantisation.
 
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include benches/loop_loads.inc
 .option method=gear reltol=1e-4 noinit
 
 vdd vdd 0 {vdd}
 vdig vdd_dig 0 {vdd_dig}
+vlow low_s 0 0
+vhigh high_s 0 {vdd_dig}
 
 * corner temperature for kT/C
 btemp celsius 0 v=temper
 
-* one mim unit, whose admittance gives cf at this corner
+* one mim unit, whose admittance gives c0 at this corner
 * its source is also the input named by the output-noise runs, which never use it
 vcap cap_top 0 dc 0 ac 1
 xcap cap_top 0 cap_cmim w=14u l=14u m=1
 
 * bias tree shared by every block, as in bustac
 iref vdd iref 5u
-rrange range_q 0 1k
+xbrange range_q low_s vdd_dig 0 sg13g2_buf_2
 xbias vdd 0 iref range_q vbp vbp_hi vbpc vbnc vbpl vbplc vref vbnp bias
 cw_vbp vbp 0 20f
 cw_vbp_hi vbp_hi 0 10f
@@ -31,44 +35,42 @@ cw_vref vref 0 20f
 cw_vbnp vbnp 0 10f
 
 * fast current into vin held at the integrator input level
-rramp vdd_dig ramp_on 1k
+xbramp ramp_on high_s vdd_dig 0 sg13g2_buf_2
 xramp vdd 0 vbp vbp_hi vbpc ramp_on vin_ramp ramp_source
 vsense_fast vin_ramp vin_hold 0
 vhold_fast vin_hold 0 0.33
 hfast fast 0 vsense_fast 1
 
 * slow current into v0 held mid-restore, sampler in hold
-rsmp smp 0 1k
-rrd vdd_dig rd 1k
+xbsmp smp low_s vdd_dig 0 sg13g2_buf_2
+xbrd rd high_s vdd_dig 0 sg13g2_buf_2
 xsampler vdd 0 vbp vbpc smp rd v0_hold v0_slow sampler
 vsense_slow v0_slow v0_hold 0
 vhold_slow v0_hold 0 0.41
 hslow slow 0 vsense_slow 1
 
-* integrator tracking with c0 on vout
-* a 1 gh inductor and a series source hold vout mid-ramp at dc without adding noise. A 1 gohm
-* resistor there left vout 130 mV low at ff_hot, because the off reset switches leak into it.
-rrst rst 0 1k
+* integrator after the ramp, c0 tracking through the sampler and the ramp source steered to its dump
+* a 1 gh inductor and a series source hold vout at the held level at dc without adding noise. A
+* 1 gohm resistor there left vout 130 mV low at ff_hot, because the off reset switches leak into it.
+* iinject measures cf and stays at zero outside that run.
+xbrst rst low_s vdd_dig 0 sg13g2_buf_2
 xtac vdd 0 vbnc vbpl vbplc vref rst vin_tac vout_tac tac
-xc0a vout_tac 0 cap_cmim w=14u l=14u m=1
-xc0b vout_tac 0 cap_cmim w=14u l=14u m=1
-xc0c vout_tac 0 cap_cmim w=14u l=14u m=1
-xc0d vout_tac 0 cap_cmim w=14u l=14u m=1
-cw_vin vin_tac 0 4f
-cw_vout vout_tac 0 12f
+xload vdd 0 vdd_dig vbp vbp_hi vbpc low_s high_s vin_tac vout_tac v0_tac tac_loads
 ldc vout_tac dc_tac 1g
 vshift dc_tac vin_tac 0
+iinject 0 vin_tac dc 0 ac 0
 
-* integrator in reset, cf charged between vin and vref
-rrst_on vdd_dig rst_on 1k
+* integrator in reset, cf charged between vin and vref, the sampler open with v0 at a held level
+xbrst_on rst_on high_s vdd_dig 0 sg13g2_buf_2
 xtac_reset vdd 0 vbnc vbpl vbplc vref rst_on vin_reset vout_reset tac
-cw_vin_reset vin_reset 0 4f
-cw_vout_reset vout_reset 0 12f
+xload_reset vdd 0 vdd_dig vbp vbp_hi vbpc low_s low_s vin_reset vout_reset v0_reset tac_loads
+lheld v0_reset held 1g
+vheld held 0 0.4
 
 * comparator input stage in its integration phase
 * the drains of the input pair are held a quarter volt below vdd, where they sit halfway
 * through integration, because with clk high at dc the latch settles with the pair in triode
-rclk vdd_dig clk_high 1k
+xbclk clk_high high_s vdd_dig 0 sg13g2_buf_2
 vdiff inp vref 0 ac 1
 xcmp vdd 0 clk_high inp vref out vbnp comparator
 cout out 0 2f
@@ -80,53 +82,91 @@ hsense_n pair sense_p vsense_n -1
 
 * clocked copy for the integration time
 vclk clock_src 0 pwl(0 0 2n 0 2.05n {vdd_dig} 5n {vdd_dig} 5.05n 0)
-rclock clock_src clock 1k
+xbclock clock clock_src vdd_dig 0 sg13g2_buf_2
 vtilt inp_clocked vref 1m
 xcmp_clocked vdd 0 clock inp_clocked vref out_clocked vbnp comparator
 cout_clocked out_clocked 0 2f
 
-
 .control
 set num_threads=1
 echo "note: schematic figures, each an estimate from .noise at fixed operating points"
-set t_fast = 12.5e-9
-set t_slow = 800e-9
 set f_low = 50e3
 set failed = 0
 set jitter_ps = missing
 save v(celsius) v(vin_tac) v(vout_tac) v(vref) i(vsense_fast) i(vsense_slow)
 
+* The longest ramp of range A lasts 18.75 ns plus the hit delay, and 1.15 ns is taken at every
+* corner: 0.57 ns from hit to hit_q in the ramp gate's testbench at ss_cold, the slowest corner,
+* and 0.58 ns of logic path and setup into the arm flop at the flow's slow corner.
+set arrival = 19.9e-9
+
 * operating points, vin from the tracking integrator and vout mid-ramp
 op
 let vin_level = v(vin_tac)
-let v0_level = v(vref) - 0.139
-let shift = v0_level - v(vin_tac)
+let vref_level = v(vref)
+let held_level = vref_level - 0.139
+set vref_level = "$&vref_level"
+let shift = held_level - v(vin_tac)
 set vin_level = "$&vin_level"
-set v0_level = "$&v0_level"
 set shift = "$&shift"
 alter vhold_fast dc = $vin_level
-alter vhold_slow dc = $v0_level
 alter vshift dc = $shift
+alter vheld dc = $&held_level
+op
+let i_fast = i(vsense_fast)
+set i_fast = "$&i_fast"
+
+* cf as the model measures it, from a current into vin at 1 mhz, where the loop inductor is
+* open and the integrator's gain still high, so the trim and the capacitance on vin are in it
+save v(vout_tac) i(vcap)
+alter iinject acmag = 1
+ac lin 1 1meg 1meg
+alter iinject acmag = 0
+let omega = 2 * pi * real(frequency)
+let cf = 1 / (omega * imag(v(vout_tac)))
+let cf_phase = cph(v(vout_tac)) * 180 / pi
+let c_unit = abs(imag(i(vcap))) / omega
+set cf = "$&cf"
+set c_unit = "$&c_unit"
+let slope = $i_fast / $cf
+set slope = "$&slope"
+if ($cf < 0.2e-12) | ($cf > 0.5e-12) | (abs(cf_phase - 90) > 5)
+  echo "error: cf $cf F at $&cf_phase deg is not a capacitance near one unit"
+  set failed = 1
+end
+
+* full scale: vout held where the longest ramp ends, v0 in the middle of its restore
+let swing = $slope * $arrival
+let full_level = $vref_level - swing
+let mid_level = $vref_level - swing / 2
+let shift = full_level - $vin_level
+set swing = "$&swing"
+set full_level = "$&full_level"
+set mid_level = "$&mid_level"
+set shift = "$&shift"
+alter vhold_slow dc = $mid_level
+alter vshift dc = $shift
+alter vheld dc = $full_level
 op
 let kelvin = v(celsius) + 273.15
 let i_fast = i(vsense_fast)
 let i_slow = i(vsense_slow)
-let vout_error_mv = (v(vout_tac) - $v0_level) * 1e3
+let vout_error_mv = (v(vout_tac) - $full_level) * 1e3
 set kelvin = "$&kelvin"
 set i_fast = "$&i_fast"
 set i_slow = "$&i_slow"
-echo "vin $vin_level V, v0 $v0_level V, vout off mid-ramp by $&vout_error_mv mV"
+let t_fast = $arrival
+let t_slow = 64 * $arrival
+set t_fast = "$&t_fast"
+set t_slow = "$&t_slow"
+let cf_ff = $cf * 1e15
+let slope_mv_ns = $slope * 1e-6
+echo "cf $&cf_ff fF, slope $&slope_mv_ns mV/ns, swing $swing V at full scale"
+echo "vin $vin_level V, vout held at $full_level V and off by $&vout_error_mv mV, v0 mid-restore $mid_level V"
 echo "i_fast $i_fast A, i_slow $i_slow A"
 if ($i_fast < 3e-6) | ($i_slow < 0.2e-6) | (abs(vout_error_mv) > 5)
   set failed = 1
 end
-
-* cf from one unit at 1 mhz
-save i(vcap)
-ac lin 1 1meg 1meg
-let c_unit = abs(imag(i(vcap))) / (2 * pi * 1e6)
-set c_unit = "$&c_unit"
-echo "c_unit $c_unit F"
 
 * integration time of the comparator input stage
 * integration is taken to end once the latch nmos conducts, where lp and ln have fallen 50 mV
@@ -182,15 +222,22 @@ set slow_ps = "$&slow_ps"
 
 * noise slower than the refresh interval (516 cycles, 3.2 us) is stored on cf at reset and
 * cancels at the decision, so the bands below start at f_low
-let slope = $i_fast / $c_unit
-set slope = "$&slope"
 
-* integrator tracking
-noise v(vout_tac) vcap dec 20 $f_low 10g
-set integrator_v = "$&onoise_total"
+* integrator tracking, read across c0 where the bottom plate opens
+* the sampler's switches add their own kT/C there, which ktc_ps counts, so it is taken out here
+noise v(v0_tac, xload.xsampler.plate) vcap dec 20 $f_low 10g
+set held_v = "$&onoise_total"
 destroy all
-let integrator_ps = $integrator_v / $slope * 1e12
+let ktc_v = sqrt(1.380649e-23 * $kelvin / (4 * $c_unit))
+let integrator_v = sqrt(max($held_v^2 - ktc_v^2, 0))
+let integrator_ps = integrator_v / $slope * 1e12
+let ktc_ps = ktc_v / $slope * 1e12
 set integrator_ps = "$&integrator_ps"
+set ktc_ps = "$&ktc_ps"
+if $held_v < ktc_v
+  echo "error: the noise held on c0 is below its kT/C"
+  set failed = 1
+end
 
 * charge left on cf when the reset opens, vref included
 noise v(vin_reset, xtac_reset.plate) vcap dec 20 $f_low 10g
@@ -217,15 +264,13 @@ let pair_gain = abs(v(pair))
 let comparator_v = $pair_v / pair_gain
 set comparator_v = "$&comparator_v"
 destroy all
-let comparator_ps = $comparator_v * 4 * $c_unit / $i_slow / 64 * 1e12
+let comparator_ps = $comparator_v / $slope * 1e12
 set comparator_ps = "$&comparator_ps"
-
-* kT/C on c0, computed
-let ktc_ps = sqrt(1.380649e-23 * $kelvin / (4 * $c_unit)) / $slope * 1e12
-set ktc_ps = "$&ktc_ps"
 
 let comparator_uv = $comparator_v * 1e6
 let vref_uv = $vref_v * 1e6
+let held_uv = $held_v * 1e6
+echo "held_uv = $&held_uv"
 echo "comparator_uv = $&comparator_uv"
 echo "vref_uv = $&vref_uv"
 echo "fast_ps = $fast_ps"
@@ -241,6 +286,8 @@ if $failed = 0
 else
   echo "operating point or integration time out of range"
 end
+let arrival_ns = $arrival * 1e9
+echo "arrival_ns = $&arrival_ns"
 echo "jitter_ps = $jitter_ps"
 .endc
 .end
