@@ -118,20 +118,24 @@ set i_fast = "$&i_fast"
 
 * cf as the model measures it, from a current into vin at 1 mhz, where the loop inductor is
 * open and the integrator's gain still high, so the trim and the capacitance on vin are in it
+set cf = 0
+set c_unit = 0
+set cf_phase = 0
 save v(vout_tac) i(vcap)
 alter iinject acmag = 1
 ac lin 1 1meg 1meg
 alter iinject acmag = 0
 let omega = 2 * pi * real(frequency)
 let cf = 1 / (omega * imag(v(vout_tac)))
-let cf_phase = cph(v(vout_tac)) * 180 / pi
 let c_unit = abs(imag(i(vcap))) / omega
+let cf_phase = cph(v(vout_tac)) * 180 / pi
+set cf_phase = "$&cf_phase"
 set cf = "$&cf"
 set c_unit = "$&c_unit"
 let slope = $i_fast / $cf
 set slope = "$&slope"
-if ($cf < 0.2e-12) | ($cf > 0.5e-12) | (abs(cf_phase - 90) > 5)
-  echo "error: cf $cf F at $&cf_phase deg is not a capacitance near one unit"
+if ($cf < 0.2e-12) | ($cf > 0.5e-12) | ($c_unit < 0.2e-12) | ($c_unit > 0.5e-12) | (abs($cf_phase - 90) > 5)
+  echo "error: cf $cf F at $cf_phase deg or the unit $c_unit F is not a capacitance near one unit"
   set failed = 1
 end
 
