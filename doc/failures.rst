@@ -472,30 +472,36 @@ Code error at ss_cold against the corner spread
 Loop and noise testbenches
 --------------------------
 
-From tac_loop, boost_loop and noise, schematic leaves with estimated wire loads. Before these
-entries the three testbenches hung C0 straight on vout and left vin without the ramp source, and
-read tac_stability 80.46, 71.30 and 80.01 deg, boost_stability 70.95, 70.71 and 70.57 deg and
-jitter_ps 40.16, 33.82 and 45.02 ps at tt, ss_cold and ff_hot (clean-clone run of 87bd9d5).
+From tac_loop, boost_loop and noise, schematic leaves with estimated wire loads. The three
+testbenches hung C0 straight on vout and left vin without the ramp source, and read
+tac_stability 80.46, 71.30 and 80.01 deg, boost_stability 70.95, 70.71 and 70.57 deg and
+jitter_ps 40.16, 33.82 and 45.02 ps at tt, ss_cold and ff_hot (clean-clone run of 87bd9d5). They
+now load vin with the ramp source and vout with the sampler, whose v0 carries the comparator's
+input, and tac_loop and boost_loop add a state with the ramp running. In `signoff sim` runs of
+8ac692a tac_stability reads 83.75, 73.22 and 87.45 deg (least in hold at tt and ff_hot, in reset
+at ss_cold) and boost_stability 72.36, 72.17 and 71.93 deg.
 
 Comparator latch at the operating point
    The first loaded tac_loop put the comparator leaf on v0 with clk_cmp low. Every state alone
-   converged, but the eight copies together failed gmin and source stepping at tt and the
-   transient operating point ran for over six minutes, because the output SR latch holds either
-   state while the preamplifier is idle. The comparator's input is now the 45 fF capacitor that
-   core_gain also uses, and tac_loop finds its operating point by dynamic gmin stepping.
+   converged, but the eight copies together failed gmin and source stepping at tt and the transient
+   operating point ran for over six minutes (scratch decks on 8ecb8e1), because the output SR latch
+   holds either state while the preamplifier is idle. The comparator's input is now the 45 fF
+   capacitor that core_gain also uses, and tac_loop finds its operating point by dynamic gmin
+   stepping.
 
 Floating v0 with the sampler open
-   At ss_cold the hold copies failed their operating point again, because with smp low both
-   plates of C0 are tied only to off switches. With 1 TOhm shunts on every node v0 settled at
-   0.19 V, 0.23 V below vout. v0 is now held at vref - 0.139 V, the middle of the held levels,
-   through a 1 GH inductor that is open at every analysed frequency. The level is its own and
-   never taken from vout, because a second TAC will share the sampler.
+   At ss_cold the hold copies failed their operating point again (scratch decks on 8ecb8e1),
+   because with smp low both plates of C0 are tied only to off switches. With 1 TOhm shunts on
+   every node v0 settled at 0.19 V, 0.23 V below vout. v0 is now held at vref - 0.139 V, the middle
+   of the held levels, through a 1 GH inductor that is open at every analysed frequency. The level
+   is its own and never taken from vout, because a second TAC will share the sampler.
 
 Integrator noise read at vout
-   With the sampler in place, the integrator part read at vout rose from 9.50 to 18.87 ps at tt,
-   because above the pole of the top switch and C0 vout carries noise that C0 never holds. The
-   part is now read across C0, from v0 to the bottom plate, and the computed kT/C of C0 is taken
-   out of it in quadrature, because ktc_ps counts it. It reads 8.18 ps at tt.
+   With the sampler in place, the integrator part read at vout rose from 9.50 ps (C0 on vout,
+   mid-ramp) to 18.87 ps at tt (full scale, working copy of 47aea4c), because above the pole of the
+   top switch and C0 vout carries noise that C0 never holds. The part is now read across C0, from
+   v0 to the bottom plate, and the computed kT/C of C0 is taken out of it in quadrature, because
+   ktc_ps counts it. It reads 8.18 ps at tt.
 
 Levels from the ac plot
    The first full-scale noise run held vout at -0.67 V and its comparator transient stopped with
@@ -503,12 +509,12 @@ Levels from the ac plot
    small-signal vector. vref is now kept from the operating point before the ac run.
 
 Noise at full scale
-   Both sources are now taken over the longest ramp of range A, 18.75 ns plus a hit delay of
-   1.15 ns (0.57 ns from hit to hit_q in the ramp gate's testbench at ss_cold and 0.58 ns of
-   logic path and setup at the flow's slow corner), and over its restore of 64 times that. Every
-   voltage is converted to time by I_F / CF with CF measured from vin to vout at 1 MHz, which
-   holds the trim and the capacitance on vin: 317.2, 285.6 and 349.0 fF at tt, ss_cold and
-   ff_hot. jitter_ps reads 45.86, 39.33 and 50.88 ps against the 30 ps of the stretch row. At tt
-   the fast source gives 27.2 ps (20.7 before, its spot density now taken at 25 MHz, where
-   flicker noise adds), the comparator 22.2 ps, the CF reset 19.4 ps and vref 16.1 ps. The row
-   stays missed until the noise repairs of the circuit.
+   Both sources are now taken over the longest ramp of range A, 18.75 ns plus a hit delay of 1.15
+   ns (0.57 ns from hit to hit_q in the ramp gate's testbench at ss_cold and 0.58 ns of logic path
+   and setup at the flow's slow corner), and over its restore of 64 times that. Every voltage is
+   converted to time by I_F / CF with CF measured from vin to vout at 1 MHz, which holds the trim
+   and the capacitance on vin: 317.2, 285.6 and 349.0 fF at tt, ss_cold and ff_hot. jitter_ps reads
+   45.86, 39.33 and 50.88 ps (runs of 8ac692a) against the 30 ps of the stretch row. At tt the fast
+   source gives 27.2 ps (20.7 before, its spot density now taken at 25 MHz, where flicker noise
+   adds), the comparator 22.2 ps, the CF reset 19.4 ps and vref 16.1 ps. The row stays missed until
+   the noise repairs of the circuit.
