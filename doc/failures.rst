@@ -498,8 +498,8 @@ Floating v0 with the sampler open
 
 Integrator noise read at vout
    With the sampler in place, the integrator part read at vout rose from 9.50 ps (C0 on vout,
-   mid-ramp) to 18.87 ps at tt (full scale, working copy of 47aea4c), because above the pole of the
-   top switch and C0 vout carries noise that C0 never holds. The part is now read across C0, from
+   mid-ramp) to 18.87 ps at tt (full scale, a working copy on 7bd9d27), because above the pole of
+   the top switch and C0 vout carries noise that C0 never holds. The part is now read across C0, from
    v0 to the bottom plate, and the computed kT/C of C0 is taken out of it in quadrature, because
    ktc_ps counts it. It reads 8.18 ps at tt.
 
