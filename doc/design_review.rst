@@ -423,3 +423,73 @@ built. Each case below failed in that testbench or in the flow, and its fix is i
        141, so N = 190, and the conversion ends 1268 ns after the hit. With the 3 counts of the
        hit path and the 4 LSB of the conversion_b mismatch run, N reaches about 197 against the
        210 at which the count ends, and the conversion about 1312 ns against 1400.
+
+Review of the built circuit
+---------------------------
+
+A reading of the built circuit's netlists, testbenches and the waveforms of the clean-clone run
+of 8ecb8e1 found four testbenches that took their figures elsewhere than their rows say. Each is
+repaired in its testbench, and the runs named below cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R24
+     - serious
+     - ramp_linearity and the model's curvature read v0 - vref at thold, where smp only starts
+       to fall at its source. In the bin_a waveforms at tt, v0 moved by -1.2 mV after a 6.5 ns
+       ramp and by -2.55 mV after an 18.5 ns ramp between thold and 1.65 ns after rd, a hold step
+       that neither ramp_nonlinearity nor the curvature saw.
+     - Each held level is read on the ramp's own restore, 4 to 5.75 ns after rd (the sampler's
+       drivers settle 2 ns after rd at tt and 4 ns at ss_cold), before the first comparator clock,
+       and taken back along that line to rd, where the count starts. The model's transistor bin
+       width is the secant of its shortest and longest held ramp in one rundown.
+     - ramp_linearity and the model at every corner (ramp_nonlinearity, inl_a, model_agreement).
+       The hold step at tt (doc/hold_step.rst, `make hold-step` at 09f504b, extracted core) is
+       -1.73 LSB at 6.5 ns and -2.63 LSB at 18.5 ns, and the held levels lie within 0.080 LSB of
+       their best line. In `signoff sim` runs at 09f504b ramp_nonlinearity read 0.080, 0.066 and
+       0.110 LSB at tt, ss_cold and ff_hot, and the model at tt and ss_cold gave inl_a 0.033 and
+       0.260 LSB and model_agreement 0.84 and 0.79%.
+   * - R25
+     - serious
+     - noise took the fast source over 12.5 ns and the slow one over 800 ns, the middle of the
+       range, and the slope from one bare MIM unit.
+     - Every part is taken at full scale, a ramp of 19.9 ns (18.75 ns and the longest hit delay
+       of the ramp gate and the logic path, 1.15 ns) and its restore of 64 times that, with the
+       slope from CF measured with its trim and the capacitance on vin. The arrival time is
+       printed beside jitter_ps.
+     - noise at every corner: 45.9, 39.3 and 50.9 ps at tt, ss_cold and ff_hot (`signoff sim`
+       runs at 8ac692a, schematic leaves), against 40.2, 33.8 and 45.0 ps at mid-scale. The stretch
+       row stays missed.
+   * - R26
+     - moderate
+     - tac_loop and noise hung C0 straight on vout, without the sampler's switches, and vin
+       carried no ramp source.
+     - tac_loop, boost_loop and noise load vin with the ramp source leaf and vout with the
+       sampler leaf (top switch closed in track, with the comparator's input on v0), and the loop
+       testbenches add a state with the ramp running.
+     - tac_stability 83.75, 73.22 and 87.45 deg and boost_stability 72.36, 72.17 and 71.93 deg
+       at tt, ss_cold and ff_hot (`signoff sim` runs at 8ac692a, schematic leaves).
+   * - R27
+     - moderate
+     - headroom probed only the sources, cascodes and steering devices, while the crossed
+       corners put the integrator's input device 71 mV into triode.
+     - The integrator's input, cascode, load and load cascode join the scan over the ramps, the
+       hold and the rundown, as integrator_headroom (at least 50 mV, every corner). The vbnc tap
+       and the load cascode leg were moved in the bias tree. The input device and the cascode
+       need about 0.33 V under the lowest vout at ff_hot and have 0.29 V, so the row is missed
+       until vref, the swing or the stack changes.
+     - headroom at every corner: integrator_headroom -19.3, -5.8 and -52.1 mV at tt, ss_cold and
+       ff_hot (`signoff sim` runs at f70fd80, schematic leaves), listed in signoff/pending. The
+       crossed corners were run again with the block testbenches on the bias tree
+       (doc/crossed_corners.rst).
+
+The findings R28 to R32 concern buffered mode, the second TAC and calibration, which are not
+built yet. Their testbenches (pair, isolation, tac_match and the logic cases of buffered mode)
+will cover them when that work lands.
