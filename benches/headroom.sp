@@ -75,10 +75,13 @@ foreach ramp 6.5e-9 18.5e-9 19e-9
       set steering_weakest = xmon
     end
   else
-    save v(rd) v(xdut.v0) v(xdut.vref)
+    save v(rd) v(cmp_read) v(xdut.v0) v(xdut.vref)
     foreach device $slow xmron
       save @n.xdut.xcore.xsampler.{$device}.nsg13_lv_pmos[vsat]
     end
+    * the rundown ends at the comparator's decision, one clock after v0 crosses vref
+    let mid = logic_level / 2
+    stop when time > $&trd when v(cmp_read) > $&mid
     * at ff_hot a step of up to 1 ns stopped the rundown with 'timestep too small' at clk_cmp
     tran 0.1n $&tend 0 0.3n
     let over = v(xdut.v0) - v(xdut.vref)
