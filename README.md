@@ -78,7 +78,11 @@ Written from the values.csv of signoff/bustac.toml and signoff/core.toml in the 
 bin_a, bin_b, ramp_linearity and headroom drive ramp_on through a kit buffer into bustac without
 its ramp gate, while conversion, conversion_b and vref_memory run the whole macro with the ramp
 gate and the logic. tac_loop, boost_loop, noise and headroom simulate the core's schematic leaves, because they
-break a loop inside the core, run .noise on single blocks or probe the core's devices. Every
+break a loop inside the core, run .noise on single blocks or probe the core's devices. The loop
+and noise testbenches load the integrator as the core does, with the ramp source on vin and the
+sampler on vout, and noise takes every part at full scale (a 19.9 ns ramp, printed as
+arrival_ns, and its restore). headroom scans the integrator's input, cascode and load devices
+beside the sources (integrator_headroom). Every
 other testbench of signoff/bustac.toml simulates the extracted core. The flow testbench takes
 bustac_ctrl through the kit's stock OpenROAD flow (flow/) and reports the worse of its slow and
 fast corners with a 5% derate. The model testbench (benches/model.py) fits the parameters of the
