@@ -222,8 +222,9 @@ nothing because the hit flop has D tied high.
 Idle refresh and range change
 -----------------------------
 
-While armed and idle, the integrator is reset every 512 cycles by a 4-cycle reset, with smp low
-as in every reset. hit_clear_n falls 3 cycles before rst_tac rises, and only at an edge where the
+While armed and idle, the integrator is reset every 512 cycles by a 16-cycle reset, as long as
+the reset after a conversion, so that every conversion starts from the same level whatever the
+idle time before it. smp is low as in every reset. hit_clear_n falls 3 cycles before rst_tac rises, and only at an edge where the
 arm flop has resolved that no hit was taken, so a refresh never cuts a ramp. busy rises 4 cycles
 before hits are refused.
 

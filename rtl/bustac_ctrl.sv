@@ -25,7 +25,9 @@ module bustac_ctrl (
     localparam int RESET_CYCLES = 16;
     localparam int BLANK_CYCLES = 1024;
     localparam int REFRESH_PERIOD = 512;
-    localparam int REFRESH_CYCLES = 4;
+    // a refresh resets the integrator as long as the reset after a conversion, because a shorter one
+    // leaves vout at another start level and the next code moves with the idle time before it
+    localparam int REFRESH_CYCLES = RESET_CYCLES;
     localparam int REFRESH_LEAD = 3;
     // busy rises one range B arm period before hits are refused, so that a hit seen with busy low is armed
     localparam int REFRESH_DUE = REFRESH_PERIOD - REFRESH_CYCLES - REFRESH_LEAD;
@@ -146,7 +148,7 @@ module bustac_ctrl (
                     end
                 end
                 REFUSE: begin
-                    // the refresh runs the last cycles of a reset, so it re-arms and latches the range as one
+                    // the refresh runs the last REFRESH_CYCLES of a reset, so it re-arms and latches the range as one
                     reset_count <= reset_count + 5'd1;
                     if (reset_count == 5'(REFRESH_LEAD - 1)) begin
                         state       <= RESET;

@@ -8,7 +8,7 @@ module bustac_ctrl_tb;
     localparam real T_LIMIT = 1400.0;
     localparam int N0 = 49;
     localparam int REFRESH_PERIOD = 512;
-    localparam int REFRESH_CYCLES = 4;
+    localparam int REFRESH_CYCLES = 16;
     localparam int REFRESH_LEAD = 3;
     localparam int BLANK_CYCLES = 1024;
     localparam int PRINT_LIMIT = 1000;
@@ -447,8 +447,9 @@ module bustac_ctrl_tb;
             #0.01;
             check(near(t_tac_reset, edge_time(refresh_start(range))), "refresh on its decision edge");
             check(near(t_tac_reset - t_clear_fall, REFRESH_LEAD * TCK), "hit_clear_n falls three cycles before an idle refresh");
-            check(t_tac_reset - t_previous > (REFRESH_PERIOD - 3) * TCK - 0.002 &&
-                  t_tac_reset - t_previous < REFRESH_PERIOD * TCK + 0.002,
+            // one refresh starts every 509 to 512 cycles, its own length included
+            check(t_tac_reset - t_previous > (REFRESH_PERIOD - REFRESH_CYCLES + 1) * TCK - 0.002 &&
+                  t_tac_reset - t_previous < (REFRESH_PERIOD - REFRESH_CYCLES + 4) * TCK + 0.002,
                   $sformatf("refresh %0.2f ns after re-arm, range %s", t_tac_reset - t_previous, range ? "B" : "A"));
             check(t_clear_fall - t_busy_rise > 4.0 * TCK - 0.002, "busy high a range B arm period before hits are refused");
             check(near(t_smp_fall, t_tac_reset), "smp falls with rst_tac");
