@@ -79,9 +79,32 @@ def vref_memory(values, folder):
             "error_lsb": max(abs(result["error_lsb"]) for result in results)}
 
 
+def history(values, folder):
+    """Restore offsets of one short ramp after the operating point, after a long idle, after a full-scale
+    conversion and after a short one, each against the one after the full-scale conversion."""
+    names = range(1, 6)
+    widths = [value * 1e9 for value in measure.need(values, *(f"width{index}" for index in names))]
+    starts = measure.need(values, *(f"rundown{index}" for index in names))
+    finishes = measure.need(values, *(f"finish{index}" for index in names))
+    columns = measure.read_columns((folder / "rundown.txt").read_text(errors="replace"), ["time", "over", "clock"])
+    threshold = measure.need(values, "logic_level")[0] / 2
+    restores = []
+    for index, start, finish in zip(names, starts, finishes):
+        crossing = measure.crossing_at_edges(columns["time"], columns["over"], columns["clock"], threshold, 0.0, start)
+        if crossing > finish:
+            raise measure.MeasureError(f"conversion {index} did not reach vref before its rundown ended")
+        restores.append((crossing - start) * 1e9)
+    shifts = [measure.memory_shift_lsb(widths[3], restores[3], width, restore)
+              for width, restore in zip(widths, restores)]
+    for label, shift in zip(["operating point", "long idle", None, None, "short conversion"], shifts):
+        if label:
+            print(f"after the {label}, against after the full-scale conversion: {shift:+.3f} LSB")
+    return {"history_lsb": abs(shifts[1]), "startup_lsb": abs(shifts[0]), "shift_lsb": abs(shifts[4])}
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["bin", "linearity", "conversion", "vref_memory"])
+    parser.add_argument("bench", choices=["bin", "linearity", "conversion", "vref_memory", "history"])
     parser.add_argument("--count", type=int, default=2)
     parser.add_argument("--range", dest="range_name", choices=["a", "b"], default="a")
     parser.add_argument("--log", type=Path)
@@ -96,6 +119,8 @@ def main(arguments=None):
             figures = linearity(values, folder, options.count)
         elif options.bench == "vref_memory":
             figures = vref_memory(values, folder)
+        elif options.bench == "history":
+            figures = history(values, folder)
         else:
             figures = conversion(values, options.count, options.range_name)
     except (OSError, measure.MeasureError) as error:

@@ -177,7 +177,8 @@ set p_devices {
     {sg13_lv_pmos 4 0.13 1 r_gate_on r_gate_off r_stack_on}
     {sg13_lv_pmos 4 0.13 1 r_stack_off r_on_b vdd}
     {sg13_lv_pmos 4 0.13 1 r_gate_off r_gate_on r_stack_off}
-    {sg13_lv_pmos 1 0.13 1 s_smp_b smp vdd}
+    {sg13_lv_pmos 1 0.13 1 s_smp_stack rst vdd}
+    {sg13_lv_pmos 1 0.13 1 s_smp_b smp s_smp_stack}
     {sg13_lv_pmos 1 0.13 1 s_rd_b rd vdd}
     {sg13_lv_pmos 1 0.13 1 s_rd_x s_rd_b vdd}
     {sg13_lv_pmos 1 0.13 1 s_gate_bottom s_smp_b vdd}
@@ -229,6 +230,7 @@ set n_devices {
     {sg13_lv_nmos 1.5 0.13 1 r_gate_off r_gate_on vss}
     {sg13_lv_nmos 0.3 9 1 s_slow_dump s_slow_dump vss}
     {sg13_lv_nmos 0.5 0.13 1 s_smp_b smp vss}
+    {sg13_lv_nmos 0.5 0.13 1 s_smp_b rst vss}
     {sg13_lv_nmos 0.5 0.13 1 s_rd_b rd vss}
     {sg13_lv_nmos 0.5 0.13 1 s_rd_x s_rd_b vss}
     {sg13_lv_nmos 1 0.13 1 s_gate_bottom s_smp_b s_stack_bottom}

@@ -3,5 +3,5 @@
 .subckt core vdd vss vbp vbp_hi vbpc vbnc vbpl vbplc vref ramp_on rst smp rd vout v0
 xramp vdd vss vbp vbp_hi vbpc ramp_on vin ramp_source
 xtac vdd vss vbnc vbpl vbplc vref rst vin vout tac
-xsampler vdd vss vbp vbpc smp rd vout v0 sampler
+xsampler vdd vss vbp vbpc smp rst rd vout v0 sampler
 .ends core

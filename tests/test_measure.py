@@ -209,3 +209,56 @@ def test_mismatch_table_lists_failed_samples(tmp_path):
     assert "Timestep too small" in text
     assert text.index("\n1 ") < text.index("\n2 ") < text.index("\n10 ")
     assert mismatch.main([str(tmp_path / "absent"), str(output)]) == 1
+
+
+def _write_history(folder, offsets_ns, widths_ns=(6.8, 6.8, 19.2, 6.8, 6.8), late=None):
+    """Five rundowns in one record, each restoring its ramp in 64 widths plus its own offset."""
+    rows = ["time over clock"]
+    log = []
+    now = 0.0
+    for index, (width, offset) in enumerate(zip(widths_ns, offsets_ns), 1):
+        restore = 64 * width + offset
+        start = now + 100.0
+        finish = start + restore + 20.0 if late != index else start + restore - 20.0
+        while now < finish + 100.0:
+            running = start <= now <= finish
+            over = -0.25 + (now - start) * 0.25 / restore if running else -0.25
+            clock = 1.2 if running and (now - start) % 6.25 < 3.125 else 0.0
+            rows.append(f"{now * 1e-9:.9e} {over:.6e} {clock:.3f}")
+            now += 0.25
+        log += [f"width{index} = {width * 1e-9:.6e}", f"rundown{index} = {start * 1e-9:.9e}",
+                f"finish{index} = {finish * 1e-9:.9e}"]
+    (folder / "rundown.txt").write_text("\n".join(rows) + "\n")
+    (folder / "run.log").write_text("\n".join(log + ["logic_level = 1.2"]) + "\n")
+    return folder / "run.log"
+
+
+def _figures(output):
+    return {name: float(value) for name, value in (line.split(" = ") for line in output.splitlines() if " = " in line)}
+
+
+def test_history_in_lsb_after_an_idle_and_a_start(tmp_path, capsys):
+    lsb = measure.TCK_NS
+    log = _write_history(tmp_path, [40.0 + 0.3 * lsb, 40.0 + 1.0 * lsb, 40.0, 40.0, 40.0 - 0.1 * lsb])
+    assert post.main(["history", "--log", str(log)]) == 0
+    output = capsys.readouterr().out
+    figures = _figures(output)
+    assert figures["history_lsb"] == pytest.approx(1.0, abs=0.02)
+    assert figures["startup_lsb"] == pytest.approx(0.3, abs=0.02)
+    assert figures["shift_lsb"] == pytest.approx(0.1, abs=0.02)
+    assert "after the long idle, against after the full-scale conversion: +1.000 LSB" in output
+
+
+def test_history_keeps_the_sign_of_a_low_idle(tmp_path, capsys):
+    log = _write_history(tmp_path, [40.0, 40.0 - 0.5 * measure.TCK_NS, 40.0, 40.0, 40.0])
+    assert post.main(["history", "--log", str(log)]) == 0
+    output = capsys.readouterr().out
+    assert "after the long idle, against after the full-scale conversion: -0.500 LSB" in output
+    assert _figures(output)["history_lsb"] == pytest.approx(0.5, abs=0.02)
+
+
+def test_history_fails_on_a_rundown_that_ends_early_or_a_missing_value(tmp_path):
+    log = _write_history(tmp_path, [40.0] * 5, late=2)
+    assert post.main(["history", "--log", str(log)]) == 1
+    log.write_text("\n".join(line for line in log.read_text().splitlines() if not line.startswith("finish4")))
+    assert post.main(["history", "--log", str(log)]) == 1
