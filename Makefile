@@ -22,8 +22,8 @@ build/xschem/%.spice: xschem/%.sch
 	  -o $(abspath $(@D)) -N $(notdir $@) $(notdir $<)
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
-# core schematic: the three leaves as subcircuits, then the level that joins them
-CORE_LEAVES := ramp_source tac sampler
+# core schematic: the four leaves as subcircuits, then the level that joins them
+CORE_LEAVES := ramp_source tac sampler track
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 core: build/core/core.spice build/core/bias_fixture.spice build/core/bustac_block.spice \

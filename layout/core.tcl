@@ -177,8 +177,7 @@ set p_devices {
     {sg13_lv_pmos 4 0.13 1 r_gate_on r_gate_off r_stack_on}
     {sg13_lv_pmos 4 0.13 1 r_stack_off r_on_b vdd}
     {sg13_lv_pmos 4 0.13 1 r_gate_off r_gate_on r_stack_off}
-    {sg13_lv_pmos 1 0.13 1 s_smp_stack rst vdd}
-    {sg13_lv_pmos 1 0.13 1 s_smp_b smp s_smp_stack}
+    {sg13_lv_pmos 1 0.13 1 s_smp_b w_smp_track vdd}
     {sg13_lv_pmos 1 0.13 1 s_rd_b rd vdd}
     {sg13_lv_pmos 1 0.13 1 s_rd_x s_rd_b vdd}
     {sg13_lv_pmos 1 0.13 1 s_gate_bottom s_smp_b vdd}
@@ -192,6 +191,9 @@ set p_devices {
     {sg13_lv_pmos 2 0.13 1 s_gate_rd s_gate_idle s_stack_rd}
     {sg13_lv_pmos 2 0.13 1 s_stack_idle s_rd_b vdd}
     {sg13_lv_pmos 2 0.13 1 s_gate_idle s_gate_rd s_stack_idle}
+    {sg13_lv_pmos 1 0.13 1 w_stack smp vdd}
+    {sg13_lv_pmos 1 0.13 1 w_track_b rst w_stack}
+    {sg13_lv_pmos 1 0.13 1 w_smp_track w_track_b vdd}
 }
 
 # sampler top switch, in its own well on vout
@@ -229,8 +231,7 @@ set n_devices {
     {sg13_lv_nmos 1.5 0.13 1 r_gate_off r_on_b vss}
     {sg13_lv_nmos 1.5 0.13 1 r_gate_off r_gate_on vss}
     {sg13_lv_nmos 0.3 9 1 s_slow_dump s_slow_dump vss}
-    {sg13_lv_nmos 0.5 0.13 1 s_smp_b smp vss}
-    {sg13_lv_nmos 0.5 0.13 1 s_smp_b rst vss}
+    {sg13_lv_nmos 0.5 0.13 1 s_smp_b w_smp_track vss}
     {sg13_lv_nmos 0.5 0.13 1 s_rd_b rd vss}
     {sg13_lv_nmos 0.5 0.13 1 s_rd_x s_rd_b vss}
     {sg13_lv_nmos 1 0.13 1 s_gate_bottom s_smp_b s_stack_bottom}
@@ -244,6 +245,9 @@ set n_devices {
     {sg13_lv_nmos 0.5 0.13 1 s_gate_rd s_gate_idle vss}
     {sg13_lv_nmos 0.5 0.13 1 s_gate_idle s_rd_b vss}
     {sg13_lv_nmos 0.5 0.13 1 s_gate_idle s_gate_rd vss}
+    {sg13_lv_nmos 0.5 0.13 1 w_track_b smp vss}
+    {sg13_lv_nmos 0.5 0.13 1 w_track_b rst vss}
+    {sg13_lv_nmos 0.5 0.13 1 w_smp_track w_track_b vss}
 }
 
 # rows from the bottom up
@@ -376,14 +380,21 @@ foreach net [lsort [array names net_channels]] {
 set occupied {}
 foreach column {0 1 2 3 4} {
     foreach net $gap_nets($column) {
-        lappend occupied [list [line_x $column $net] [llength $channel_order] 1e9 0]
+        lappend occupied [list [line_x $column $net] [expr {[llength $channel_order] - 1}] 1e9 0 $net]
     }
 }
-proc spine_free {x y0 y1 loud} {
-    global occupied spine_pitch
+
+# A spine that reaches the capacitor channel either runs on its own net's line there or keeps metal4
+# spacing from every line, because the lines start just above that channel's last track.
+proc spine_free {x y0 y1 loud net} {
+    global occupied spine_pitch spine_width
     foreach o $occupied {
-        lassign $o ox oy0 oy1 oloud
-        if {abs($x - $ox) < $spine_pitch * (1 + $loud + $oloud) && $y0 <= $oy1 && $oy0 <= $y1} {
+        lassign [concat $o {{}}] ox oy0 oy1 oloud line
+        set clear [expr {$line eq "" ? $spine_pitch * (1 + $loud + $oloud) : $spine_width + 0.22}]
+        if {$line eq $net && abs($x - $ox) < 0.001} {
+            continue
+        }
+        if {abs($x - $ox) < $clear && $y0 <= $oy1 && $oy0 <= $y1} {
             return 0
         }
     }
@@ -405,7 +416,7 @@ foreach net $ordered {
     set loud [expr {$net in $sensitive}]
     for {set k 0} {$k < 400} {incr k} {
         set x [expr {$middle + ($k % 2 ? -1 : 1) * (($k + 1) / 2) * $spine_pitch / 2}]
-        if {[spine_free $x $y0 $y1 $loud]} {
+        if {[spine_free $x $y0 $y1 $loud $net]} {
             break
         }
     }

@@ -9,7 +9,6 @@ C {iopin.sym} -40 680 0 1 {name=p2 lab=vss}
 C {ipin.sym} 3860 180 0 0 {name=p3 lab=vbp}
 C {ipin.sym} 3860 280 0 0 {name=p4 lab=vbpc}
 C {ipin.sym} 40 530 0 0 {name=p5 lab=smp}
-C {ipin.sym} 40 380 0 0 {name=p9 lab=rst}
 C {ipin.sym} 260 530 0 0 {name=p6 lab=rd}
 C {ipin.sym} 3040 330 0 0 {name=p7 lab=vout}
 C {iopin.sym} 3060 430 0 1 {name=p8 lab=v0}
@@ -25,10 +24,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 3920 280 0 0 {name=MSC l=1u w=1u ng=1 m=1 model=s
 C {sg13g2_pr/sg13_lv_pmos.sym} 3840 380 0 0 {name=MRON l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4040 380 0 1 {name=MROFF l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4000 480 0 0 {name=MDUMP l=9u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 380 0 0 {name=MI1R l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 480 0 0 {name=MI1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 580 0 0 {name=MI1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 580 0 0 {name=MI1S l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 480 0 0 {name=MI2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 580 0 0 {name=MI2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 540 480 0 0 {name=MI3P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -55,12 +52,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2600 380 0 0 {name=MG3PA l=0.13u w=2u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 480 0 0 {name=MG3PB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 580 0 0 {name=MG3NA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2760 580 0 0 {name=MG3NB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {input gates} 40 20 0 0 0.2 0.2 {}
-T {c0 tracks in every reset} 40 50 0 0 0.2 0.2 {}
+T {input inverters} 40 20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 480 2 0 {name=l1 lab=vdd}
-C {lab_pin.sym} 120 380 2 0 {name=l50 lab=vdd}
-C {lab_pin.sym} 200 580 2 0 {name=l51 lab=vss}
-C {lab_pin.sym} 160 580 0 0 {name=l52 lab=rst}
 C {lab_pin.sym} 120 580 2 0 {name=l2 lab=vss}
 C {lab_pin.sym} 180 530 2 0 {name=l3 lab=smp_b}
 C {lab_pin.sym} 360 480 2 0 {name=l4 lab=vdd}
@@ -149,17 +142,12 @@ T {small, to keep the charge on the tail low when the current moves to v0} 4140 
 T {vgs at 0.25 ua sits mid-swing (0.40 v tt, 0.47 v ss_cold, 0.34 v ff_hot)} 4090 470 0 0 0.2 0.2 {}
 N -40 100 4200 100 {lab=vdd}
 N -40 680 4200 680 {lab=vss}
-N 120 350 120 100 {lab=vdd}
-N 120 410 120 450 {lab=smp_stack}
-N 40 380 80 380 {lab=rst}
+N 120 450 120 100 {lab=vdd}
 N 120 610 120 680 {lab=vss}
 N 80 480 80 580 {lab=smp}
 N 120 510 120 550 {lab=smp_b}
 N 40 530 80 530 {lab=smp}
 N 120 530 180 530 {lab=smp_b}
-N 180 530 200 530 {lab=smp_b}
-N 200 530 200 550 {lab=smp_b}
-N 200 610 200 680 {lab=vss}
 N 360 450 360 100 {lab=vdd}
 N 360 610 360 680 {lab=vss}
 N 320 480 320 580 {lab=rd}
