@@ -9,7 +9,7 @@ the same short ramp after the operating point, after a long idle, after a full-s
 * decision, the reset lasts 16 cycles and re-arms with smp high, and the idle refresh is a reset of 4
 * cycles after 509 armed ones. Each decision comes margin cycles after the one of the ideal code, so the
 * rundown always holds the crossing; C0 tracks through the reset, so the overshoot is not remembered.
-.param tck=6.25n tclock=2n tedge=100p tflop=130p tgate=50p margin=3
+.param tck=6.25n tclock=2n tedge=100p tflop=130p tgate=50p margin=12
 .param short=6.7871n full=19.2n code_short=21 code_full=148
 .param dec_short={code_short+56+margin} dec_full={code_full+56+margin}
 

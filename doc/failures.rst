@@ -468,3 +468,67 @@ Code error at ss_cold against the corner spread
    from about -1.5 LSB at ss_cold to about +1.5 LSB at the low codes of ff_hot, so a shift of the
    stop edge moves the miss from one corner to the other, and the matched edges were kept. The row
    stays open until the corner spread of the ramp source's intercept and of the gain is reduced.
+
+Conversion history
+------------------
+
+From history (bustac without its ramp gate, the logic's sequence from kit buffers, extracted
+core) and conversion where named. A shift is the restore offset of a 6.79 ns ramp against the
+same ramp converted 7 cycles after the re-arm that follows a 19.2 ns ramp.
+
+Start level remembered through the reset
+   A held-out run of random range A arrivals through the whole circuit read the first conversion
+   of each run within 0.71 LSB of ideal at every corner and every later one about 1.2 LSB away
+   (low at ss_cold, high at ff_hot), and vref_memory read 1.46 LSB between its first and a later
+   short hit at ss_cold. history on the circuit of 8ecb8e1 showed the same at ss_cold: the ramp
+   after the operating point read +1.06 LSB, after a short conversion +0.15 LSB. The probes 1 ns
+   before each hit put the difference on the integrator's output: vout stood +0.13 mV from vref
+   after the operating point and +1.49 to +1.69 mV after a conversion, and after each re-arm it
+   settled within 100 ns to a level that it then held for 3 us (0.01 mV/us). vref moved by 0.3 mV
+   between the cases, the follower gate by 0.02 mV, vbnp by 0.3 mV and the sampler's bottom plate
+   by 0.03 mV. The logic holds smp high through the reset at rst_n, so in the first reset C0
+   tracks vout, while in every later reset and refresh smp is low and C0 is held apart from vout
+   until the top switch closes 3 to 5 ns after S1 has opened. The charge that vin keeps at S1's
+   opening then depends on what vout carries (vout dipped 20 mV as S1 opened without C0 and 5 mV
+   with it, at ss_cold) and on the level held on C0. A gate leaf (track) now closes the sampler's
+   switches whenever rst is high, so C0 tracks vout through every reset as it does in the first.
+   After it, history at cb803b7 reads the ramp after the operating point at +0.33, -0.26 LSB (tt,
+   ss_cold) and the one after a short conversion at +0.02, +0.06 LSB.
+
+Track gate inside the sampler
+   The first form of the fix was a NOR of smp and rst in place of the sampler's input inverter,
+   which gave the sampler a port more, so every testbench that places the sampler alone would
+   have needed its instance changed. It read a shift of +0.41 LSB after a short conversion at
+   ss_cold (history at 7bd1ba2) against +0.06 LSB for the leaf of its own, and the difference
+   was not separated. The gate is now a leaf between the core's smp and the sampler, and the
+   sampler keeps its ports.
+
+Refresh too short for the integrator
+   With C0 on vout in every reset, the idle refresh still reads apart: history at cb803b7 reads
+   the ramp at the end of a long idle at +2.09 LSB at tt and +0.72 LSB at ss_cold, and at ff_hot
+   that rundown ended before its crossing (vout 9.97 mV below vref at the hit, against 4.44 mV
+   after a full-scale conversion). The refresh resets the integrator for 4 cycles, while a reset
+   after a conversion lasts 16. Settled start levels after resets of 4, 8, 12 and 16 cycles were
+   -3.58, -1.86, -1.37 and -1.24 mV at tt, -0.81, -0.19, -0.13 and -0.01 mV at ss_cold and -6.61,
+   -4.12, -2.90 and -2.54 mV at ff_hot, against -1.18, +0.39 and -2.38 mV after the reset from
+   the operating point. At the end of a 4-cycle refresh at tt vbplc was still 13 mV below its
+   settled level and gn 2.4 mV above it. A 0.6 pF MIM from vbplc to vdd (scratch run, not kept)
+   brought the 4-cycle level to within 1.5 mV of the 16-cycle one instead of 2.3 mV, so the
+   boost loop's own settling is the larger part. The same sequence with a refresh of 16 cycles,
+   on a testbench that drove smp high through every reset, read +0.18 LSB at tt. The refresh has
+   to last as long as the reset after a conversion, which is a change of the logic, and
+   history_shift stays open until it is made.
+
+Larger ramp after a long idle at ff_hot
+   In the same ff_hot run the held level after the long idle lay 74.38 mV below vref against
+   66.40 mV after a full-scale conversion, while the start levels differed by 5.53 mV, so the ramp
+   itself came out 2.4 mV (about 2 LSB) larger after 3 us of idle. Its cause has not been found,
+   and it adds to the refresh's share.
+
+Metal4 spine against a capacitor line
+   With the track gate at the end of the device rows, the vss spine landed 0.15 um beside the
+   line of another net in the capacitor channel (M4.b). The spine placement counted the capacitor
+   lines from above the capacitor channel, while they start at its last track. A spine that
+   reaches that channel now runs on its own net's line or keeps metal4 spacing from every line.
+   The rule moved only the spines of vss, vref, vdd and t_rst_b, besides those of rst and smp,
+   whose terminals the gate moved.

@@ -75,8 +75,8 @@ Written from the values.csv of signoff/bustac.toml and signoff/core.toml in the 
 | core_expansion | 59.26 to 69.54 | 64.18 | 64.88 | 63.52 | extracted | met |
 <!-- end of results -->
 
-bin_a, bin_b, ramp_linearity and headroom drive ramp_on through a kit buffer into bustac without
-its ramp gate, while conversion, conversion_b and vref_memory run the whole macro with the ramp
+bin_a, bin_b, ramp_linearity, headroom and history drive ramp_on through a kit buffer into bustac
+without its ramp gate, while conversion, conversion_b and vref_memory run the whole macro with the ramp
 gate and the logic. tac_loop, boost_loop, noise and headroom simulate the core's schematic leaves, because they
 break a loop inside the core, run .noise on single blocks or probe the core's devices. Every
 other testbench of signoff/bustac.toml simulates the extracted core. The flow testbench takes
@@ -99,7 +99,7 @@ the design failures (doc/failures.rst).
 
 ![core layout](doc/core_layout.png)
 
-The core (ramp source, integrator and C0 sampler) is drawn by layout/core.tcl, which `make
+The core (ramp source, integrator, C0 sampler and the sampler's track gate) is drawn by layout/core.tcl, which `make
 layout` runs in Magic. The kit's generators draw every transistor and MIM unit, and the script
 places and wires them: Metal2 stubs from each terminal into Metal3 tracks in a channel beside
 each row, Metal4 spines between channels near their own terminals, and Metal5 and TopMetal1 tabs
@@ -189,9 +189,9 @@ signoff/), as CI runs them:
 
 | folder | content |
 |---|---|
-| xschem/ | leaf blocks as xschem schematics: ramp_gate, bias, ramp_source, tac, sampler, comparator |
+| xschem/ | leaf blocks as xschem schematics: ramp_gate, bias, ramp_source, tac, sampler, track, comparator |
 | layout/ | the Magic Tcl script that draws the core, and the script of its picture |
-| spice/ | hand-written levels above the leaves: core (ramp source, integrator, sampler) and bustac |
+| spice/ | hand-written levels above the leaves: core (ramp source, integrator, sampler, track gate) and bustac |
 | rtl/ | the conversion-control logic, bustac_ctrl |
 | model/ | the real-number model of bustac (ramp gate, integrator, sampler and comparator), bustac_model |
 | flow/ | the script, configuration and constraints that take bustac_ctrl through the stock OpenROAD flow |
