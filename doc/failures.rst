@@ -507,7 +507,8 @@ Refresh too short for the integrator
    With C0 on vout in every reset, the idle refresh still reads apart: history at cb803b7 reads
    the ramp at the end of a long idle at +2.09 LSB at tt and +0.72 LSB at ss_cold, and at ff_hot
    that rundown ended before its crossing (vout 9.97 mV below vref at the hit, against 4.44 mV
-   after a full-scale conversion). The refresh resets the integrator for 4 cycles, while a reset
+   after a full-scale conversion). With a rundown 9 cycles longer, history at 2fee31b reads
+   +6.62 LSB at ff_hot. The refresh resets the integrator for 4 cycles, while a reset
    after a conversion lasts 16. Settled start levels after resets of 4, 8, 12 and 16 cycles were
    -3.58, -1.86, -1.37 and -1.24 mV at tt, -0.81, -0.19, -0.13 and -0.01 mV at ss_cold and -6.61,
    -4.12, -2.90 and -2.54 mV at ff_hot, against -1.18, +0.39 and -2.38 mV after the reset from

@@ -137,3 +137,15 @@ draw inside a slot decides the code. The held ramps, the comparator's trip and t
 transistor bin width run side by side, one ngspice thread each, and so do the two ranges of the
 model, so a run at tt takes 2.0 minutes and 3.9 minutes of CPU time. The reference
 divider fault reruns the testbench at the three corners in the faults check.
+
+History testbench
+-----------------
+
+history simulates 10.7 us of bustac without its ramp gate: five conversions with their rundowns
+(3.6 us of clocked comparator in all) and an idle of 508 armed cycles around one refresh. In
+`signoff sim` runs of cb803b7 and 2fee31b on one core of a shared machine it took 7.8, 8.9 and 8.2
+minutes at tt, ss_cold and ff_hot, about 0.8 minutes per simulated microsecond, against the 2
+minutes a corner aimed at. The rundowns take most of it: steps of up to 2 ns in place of 0.3 ns
+saved only 25% at ff_hot and moved the start levels by 0.2 mV, so they were not kept. A cheaper
+form would read the held levels of the two short ramps that the row compares and run only the
+full-scale conversion to its decision.
