@@ -142,7 +142,7 @@ History testbench
 -----------------
 
 history simulates 10.7 us of bustac without its ramp gate: five conversions with their rundowns
-(3.6 us of clocked comparator in all) and an idle of 508 armed cycles around one refresh. In
+(3.4 us of clocked comparator in all) and an idle of about 1000 cycles around one refresh. In
 `signoff sim` runs of cb803b7 and 2fee31b on one core of a shared machine it took 7.8, 8.9 and 8.2
 minutes at tt, ss_cold and ff_hot, about 0.8 minutes per simulated microsecond, against the 2
 minutes a corner aimed at. The rundowns take most of it: steps of up to 2 ns in place of 0.3 ns
