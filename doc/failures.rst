@@ -480,8 +480,9 @@ Start level remembered through the reset
    A held-out run of random range A arrivals through the whole circuit read the first conversion
    of each run within 0.71 LSB of ideal at every corner and every later one about 1.2 LSB away
    (low at ss_cold, high at ff_hot), and vref_memory read 1.46 LSB between its first and a later
-   short hit at ss_cold. history on the circuit of 8ecb8e1 showed the same at ss_cold: the ramp
-   after the operating point read +1.06 LSB, after a short conversion +0.15 LSB. The probes 1 ns
+   short hit at ss_cold. history, run on the circuit of 8ecb8e1 with two refreshes in its idle,
+   showed the same at ss_cold: the shift read +1.06 LSB after the operating point, +0.15 LSB after
+   a short conversion and +1.73 LSB after the long idle. The probes 1 ns
    before each hit put the difference on the integrator's output: vout stood +0.13 mV from vref
    after the operating point and +1.49 to +1.69 mV after a conversion, and after each re-arm it
    settled within 100 ns to a level that it then held for 3 us (0.01 mV/us). vref moved by 0.3 mV
@@ -512,11 +513,12 @@ Refresh too short for the integrator
    after a conversion lasts 16. Settled start levels after resets of 4, 8, 12 and 16 cycles were
    -3.58, -1.86, -1.37 and -1.24 mV at tt, -0.81, -0.19, -0.13 and -0.01 mV at ss_cold and -6.61,
    -4.12, -2.90 and -2.54 mV at ff_hot, against -1.18, +0.39 and -2.38 mV after the reset from
-   the operating point. At the end of a 4-cycle refresh at tt vbplc was still 13 mV below its
-   settled level and gn 2.4 mV above it. A 0.6 pF MIM from vbplc to vdd (scratch run, not kept)
-   brought the 4-cycle level to within 1.5 mV of the 16-cycle one instead of 2.3 mV, so the
-   boost loop's own settling is the larger part. The same sequence with a refresh of 16 cycles,
-   on a testbench that drove smp high through every reset, read +0.18 LSB at tt. The refresh has
+   the operating point (scratch testbench of resets alone, cb803b7). At the end of a 4-cycle
+   refresh at tt vbplc was still 13 mV below its settled level and gn 2.4 mV above it. A 0.6 pF
+   MIM from vbplc to vdd (scratch run, not kept) brought the 4-cycle level to within 1.5 mV of the
+   16-cycle one instead of 2.3 mV, so most of the error settles elsewhere in the loop. The
+   sequence of history with a refresh of 16 cycles, run on the circuit of 8ecb8e1 with smp driven
+   high through every reset, read +0.18 LSB at tt. The refresh has
    to last as long as the reset after a conversion, which is a change of the logic, and
    history_shift stays open until it is made.
 
