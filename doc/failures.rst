@@ -493,8 +493,13 @@ Start level remembered through the reset
    opening then depends on what vout carries (vout dipped 20 mV as S1 opened without C0 and 5 mV
    with it, at ss_cold) and on the level held on C0. A gate leaf (track) now closes the sampler's
    switches whenever rst is high, so C0 tracks vout through every reset as it does in the first.
-   After it, history at cb803b7 reads the ramp after the operating point at +0.33, -0.26 LSB (tt,
-   ss_cold) and the one after a short conversion at +0.02, +0.06 LSB.
+   After it, history at cb803b7 reads the ramp after the operating point at +0.33, -0.26 and
+   -0.10 LSB (tt, ss_cold, ff_hot) and the one after a short conversion at +0.02, +0.06 and
+   -0.04 LSB. vref_memory at ss_cold reads 0.01 LSB after a full-scale hit and 0.21 LSB between
+   its first and a later short hit, all three short hits at code 30. conversion reads 31, 80 and
+   140 at tt (0.02 LSB), 30, 79 and 140 at ss_cold (1.05 LSB) and 32, 81 and 140 at ff_hot
+   (0.98 LSB) for ideal 31, 80 and 140 (`signoff sim` runs of cb803b7), so conversion_error_corners
+   is met at every corner, where ss_cold had read 2.02 LSB.
 
 Track gate inside the sampler
    The first form of the fix was a NOR of smp and rst in place of the sampler's input inverter,

@@ -71,7 +71,7 @@ Written from the values.csv of signoff/bustac.toml and signoff/core.toml in the 
 | source_headroom | at least 50 mV | 79.74 | 68.3 | 89.93 | schematic | met |
 | boost_stability | at least 60 deg | 70.95 | 70.71 | 70.57 | schematic | met |
 | startup_time | at most 10 us | 4.264 | 3.673 | 4.293 | schematic | met |
-| conversion_error_corners | at most 2 LSB | 1.008 | 2.017 | 0.9741 | extracted core | missed, listed as pending |
+| conversion_error_corners | at most 2 LSB | 1.008 | 2.017 | 0.9741 | extracted core | missed |
 | vref_memory | at most 0.25 LSB | not judged | 0.1509 | not judged | extracted core | met |
 | core_expansion | 59.26 to 69.54 | 64.18 | 64.88 | 63.52 | extracted | met |
 <!-- end of results -->
