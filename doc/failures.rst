@@ -499,7 +499,8 @@ Start level remembered through the reset
    its first and a later short hit, all three short hits at code 30. conversion reads 31, 80 and
    140 at tt (0.02 LSB), 30, 79 and 140 at ss_cold (1.05 LSB) and 32, 81 and 140 at ff_hot
    (0.98 LSB) for ideal 31, 80 and 140 (`signoff sim` runs of cb803b7), so conversion_error_corners
-   is met at every corner, where ss_cold had read 2.02 LSB.
+   is met at every corner, where ss_cold had read 2.02 LSB (30, 78 and 139 in the same run of
+   8ecb8e1, which took 17.4 minutes of CPU time against 18.1 with the track gate).
 
 Track gate inside the sampler
    The first form of the fix was a NOR of smp and rst in place of the sampler's input inverter,
