@@ -146,3 +146,15 @@ ramp in the curvature's own rundown, since each held level is read on its ramp's
 (97.72 ps at tt against 97.70 ps from bin_a), which saves those 69 s of CPU time in every model
 run and in each of the three reruns of the reference divider fault. The reference
 divider fault reruns the testbench at the three corners in the faults check.
+
+History testbench
+-----------------
+
+history simulates 10.7 us of bustac without its ramp gate: five conversions with their rundowns
+(3.4 us of clocked comparator in all) and an idle of about 1000 cycles around one refresh. In
+`signoff sim` runs of cb803b7 and 2fee31b on one core of a shared machine it took 7.8, 8.9 and 8.2
+minutes at tt, ss_cold and ff_hot, about 0.8 minutes per simulated microsecond, against the 2
+minutes a corner aimed at. The rundowns take most of it: steps of up to 2 ns in place of 0.3 ns
+saved only 25% at ff_hot and moved the start levels by 0.2 mV, so they were not kept. A cheaper
+form would read the held levels of the two short ramps that the row compares and run only the
+full-scale conversion to its decision.
