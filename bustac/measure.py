@@ -116,6 +116,16 @@ def memory_shift_lsb(ramp_ns, restore_ns, later_ramp_ns, later_restore_ns, range
     return ((later_restore_ns - gain * later_ramp_ns) - (restore_ns - gain * ramp_ns)) / TCK_NS
 
 
+def held_restores_ns(held_v, reference_v, reference_restore_ns):
+    """Restore time of each held level at the slope of one whole restore from reference_v up to vref."""
+    if reference_v >= 0 or reference_restore_ns <= 0:
+        raise MeasureError("the reference restore must run up from below vref")
+    if any(level >= 0 for level in held_v):
+        raise MeasureError("a held level lies at or above vref")
+    slope = -reference_v / reference_restore_ns
+    return [-level / slope for level in held_v]
+
+
 def decode_bits(levels, supply):
     """An output bus, least significant bit first, from its settled voltages."""
     code = 0

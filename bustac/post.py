@@ -85,26 +85,22 @@ def vref_memory(values, folder):
 
 
 def history(values, folder):
-    """Restore offsets of one short ramp after the operating point, after a long idle, after a full-scale
-    conversion and after a short one, each against the one after the full-scale conversion."""
-    names = range(1, 6)
+    """Restore offsets of one short ramp after the operating point and after a long idle, each against
+    the same ramp after a full-scale conversion, from the held levels that each restore runs from."""
+    names = range(1, 5)
     widths = [value * 1e9 for value in measure.need(values, *(f"width{index}" for index in names))]
-    starts = measure.need(values, *(f"rundown{index}" for index in names))
-    finishes = measure.need(values, *(f"finish{index}" for index in names))
+    held = measure.need(values, *(f"held{index}" for index in names))
+    start, finish = measure.need(values, "rundown3", "finish3")
     columns = measure.read_columns((folder / "rundown.txt").read_text(errors="replace"), ["time", "over", "clock"])
     threshold = measure.need(values, "logic_level")[0] / 2
-    restores = []
-    for index, start, finish in zip(names, starts, finishes):
-        crossing = measure.crossing_at_edges(columns["time"], columns["over"], columns["clock"], threshold, 0.0, start)
-        if crossing > finish:
-            raise measure.MeasureError(f"conversion {index} did not reach vref before its rundown ended")
-        restores.append((crossing - start) * 1e9)
-    shifts = [measure.memory_shift_lsb(widths[3], restores[3], width, restore)
-              for width, restore in zip(widths, restores)]
-    for label, shift in zip(["operating point", "long idle", None, None, "short conversion"], shifts):
-        if label:
-            print(f"after the {label}, against after the full-scale conversion: {shift:+.3f} LSB")
-    return {"history_lsb": abs(shifts[1]), "startup_lsb": abs(shifts[0]), "shift_lsb": abs(shifts[4])}
+    crossing = measure.crossing_at_edges(columns["time"], columns["over"], columns["clock"], threshold, 0.0, start)
+    if crossing > finish:
+        raise measure.MeasureError("the full-scale conversion did not reach vref before its rundown ended")
+    restores = measure.held_restores_ns(held, held[2], (crossing - start) * 1e9)
+    shifts = [measure.memory_shift_lsb(widths[3], restores[3], width, restore) for width, restore in zip(widths, restores)]
+    for label, shift in zip(["operating point", "long idle"], shifts):
+        print(f"after the {label}, against after the full-scale conversion: {shift:+.3f} LSB")
+    return {"history_lsb": abs(shifts[1]), "startup_lsb": abs(shifts[0])}
 
 
 def main(arguments=None):

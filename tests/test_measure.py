@@ -228,25 +228,27 @@ def test_mismatch_table_lists_failed_samples(tmp_path):
     assert mismatch.main([str(tmp_path / "absent"), str(output)]) == 1
 
 
-def _write_history(folder, offsets_ns, widths_ns=(6.8, 6.8, 19.2, 6.8, 6.8), late=None):
-    """Five rundowns in one record, each restoring its ramp in 64 widths plus its own offset."""
+def _write_history(folder, offsets_ns, widths_ns=(6.8, 6.8, 19.2, 6.8), slope=2e-4, late=False):
+    """Four held levels, each restored in 64 widths plus its own offset at one slope, and the
+    full-scale third one's rundown in the record."""
+    held = [-slope * (64 * width + offset) for width, offset in zip(widths_ns, offsets_ns)]
+    start = 100.0
+    restore = -held[2] / slope
+    finish = start + restore + (-20.0 if late else 20.0)
     rows = ["time over clock"]
-    log = []
     now = 0.0
-    for index, (width, offset) in enumerate(zip(widths_ns, offsets_ns), 1):
-        restore = 64 * width + offset
-        start = now + 100.0
-        finish = start + restore + 20.0 if late != index else start + restore - 20.0
-        while now < finish + 100.0:
-            running = start <= now <= finish
-            over = -0.25 + (now - start) * 0.25 / restore if running else -0.25
-            clock = 1.2 if running and (now - start) % 6.25 < 3.125 else 0.0
-            rows.append(f"{now * 1e-9:.9e} {over:.6e} {clock:.3f}")
-            now += 0.25
-        log += [f"width{index} = {width * 1e-9:.6e}", f"rundown{index} = {start * 1e-9:.9e}",
-                f"finish{index} = {finish * 1e-9:.9e}"]
+    while now < finish + 100.0:
+        running = start <= now <= finish
+        over = held[2] + (now - start) * slope if running else held[2]
+        clock = 1.2 if running and (now - start) % 6.25 < 3.125 else 0.0
+        rows.append(f"{now * 1e-9:.9e} {over:.6e} {clock:.3f}")
+        now += 0.25
+    log = [f"width{index} = {width * 1e-9:.6e}" for index, width in enumerate(widths_ns, 1)]
+    log += [f"held{index} = {level:.9e}" for index, level in enumerate(held, 1)]
+    log += [f"rundown{index} = {start * 1e-9:.9e}" for index in range(1, 5)]
+    log += [f"finish3 = {finish * 1e-9:.9e}", "logic_level = 1.2"]
     (folder / "rundown.txt").write_text("\n".join(rows) + "\n")
-    (folder / "run.log").write_text("\n".join(log + ["logic_level = 1.2"]) + "\n")
+    (folder / "run.log").write_text("\n".join(log) + "\n")
     return folder / "run.log"
 
 
@@ -256,26 +258,35 @@ def _figures(output):
 
 def test_history_in_lsb_after_an_idle_and_a_start(tmp_path, capsys):
     lsb = measure.TCK_NS
-    log = _write_history(tmp_path, [40.0 + 0.3 * lsb, 40.0 + 1.0 * lsb, 40.0, 40.0, 40.0 - 0.1 * lsb])
+    log = _write_history(tmp_path, [40.0 + 0.3 * lsb, 40.0 + 1.0 * lsb, 40.0, 40.0])
     assert post.main(["history", "--log", str(log)]) == 0
     output = capsys.readouterr().out
     figures = _figures(output)
     assert figures["history_lsb"] == pytest.approx(1.0, abs=0.02)
     assert figures["startup_lsb"] == pytest.approx(0.3, abs=0.02)
-    assert figures["shift_lsb"] == pytest.approx(0.1, abs=0.02)
     assert "after the long idle, against after the full-scale conversion: +1.000 LSB" in output
 
 
 def test_history_keeps_the_sign_of_a_low_idle(tmp_path, capsys):
-    log = _write_history(tmp_path, [40.0, 40.0 - 0.5 * measure.TCK_NS, 40.0, 40.0, 40.0])
+    log = _write_history(tmp_path, [40.0, 40.0 - 0.5 * measure.TCK_NS, 40.0, 40.0])
     assert post.main(["history", "--log", str(log)]) == 0
     output = capsys.readouterr().out
     assert "after the long idle, against after the full-scale conversion: -0.500 LSB" in output
     assert _figures(output)["history_lsb"] == pytest.approx(0.5, abs=0.02)
 
 
-def test_history_fails_on_a_rundown_that_ends_early_or_a_missing_value(tmp_path):
-    log = _write_history(tmp_path, [40.0] * 5, late=2)
+def test_history_fails_on_a_rundown_that_ends_early_a_missing_value_or_a_level_above_vref(tmp_path):
+    log = _write_history(tmp_path, [40.0] * 4, late=True)
     assert post.main(["history", "--log", str(log)]) == 1
-    log.write_text("\n".join(line for line in log.read_text().splitlines() if not line.startswith("finish4")))
+    log = _write_history(tmp_path, [40.0] * 4)
+    text = log.read_text()
+    log.write_text("\n".join(line for line in text.splitlines() if not line.startswith("held2")))
     assert post.main(["history", "--log", str(log)]) == 1
+    log.write_text(text.replace("held4 = -", "held4 = "))
+    assert post.main(["history", "--log", str(log)]) == 1
+
+
+def test_held_restores_at_the_reference_slope():
+    assert measure.held_restores_ns([-0.1, -0.2], -0.25, 1250.0) == pytest.approx([500.0, 1000.0])
+    with pytest.raises(measure.MeasureError):
+        measure.held_restores_ns([-0.1], 0.25, 1250.0)
