@@ -627,6 +627,19 @@ Larger ramp after a long idle at ff_hot
    itself came out 2.4 mV (about 2 LSB) larger after 3 us of idle. Its cause has not been found,
    and it adds to the refresh's share.
 
+Refresh as long as the reset
+   The logic's idle refresh now lasts 16 cycles, as long as the reset after a conversion, and
+   history runs the same sequence: a refresh 496 cycles after a re-arm and the hit 480 cycles
+   after the refresh's own re-arm, the longest idle before busy rises. Each short ramp is now
+   judged by the level that its restore runs from (read 4 to 5.75 ns after rd, as in
+   ramp_linearity), at the slope of the full-scale restore, and the last short ramp runs only
+   until that reading. history at 6631b53 reads +0.195 LSB at tt, +0.140 LSB at ss_cold and
+   +3.05 LSB at ff_hot. At ff_hot vout stands -5.46 mV from vref 1 ns before the hit after the
+   idle, against -3.14 mV 7 cycles after the re-arm that follows a full-scale conversion, so it
+   drifts by about 0.8 mV/us while armed, about 0.25 nA into the integrator's input at 85 C,
+   and the ramp after the idle again comes out larger. The leakage path is not found, and
+   history_shift stays open at ff_hot.
+
 Metal4 spine against a capacitor line
    With the track gate at the end of the device rows, the vss spine landed 0.15 um beside the
    line of another net in the capacitor channel (M4.b). The spine placement counted the capacitor

@@ -150,11 +150,14 @@ divider fault reruns the testbench at the three corners in the faults check.
 History testbench
 -----------------
 
-history simulates 10.7 us of bustac without its ramp gate: five conversions with their rundowns
-(3.4 us of clocked comparator in all) and an idle of about 1000 cycles around one refresh. In
-`signoff sim` runs of cb803b7 and 2fee31b on one core of a shared machine it took 7.8, 8.9 and 8.2
-minutes at tt, ss_cold and ff_hot, about 0.8 minutes per simulated microsecond, against the 2
-minutes a corner aimed at. The rundowns take most of it: steps of up to 2 ns in place of 0.3 ns
-saved only 25% at ff_hot and moved the start levels by 0.2 mV, so they were not kept. A cheaper
-form would read the held levels of the two short ramps that the row compares and run only the
-full-scale conversion to its decision.
+history simulated 10.7 us of bustac without its ramp gate at first: five conversions with their
+rundowns (3.4 us of clocked comparator in all) and an idle of about 1000 cycles around one refresh.
+In `signoff sim` runs of cb803b7 and 2fee31b on one core of a shared machine it took 7.8, 8.9 and
+8.2 minutes at tt, ss_cold and ff_hot, about 0.8 minutes per simulated microsecond, against the
+2 minutes a corner aimed at. Steps of up to 2 ns in place of 0.3 ns saved only 25% at ff_hot and
+moved the start levels by 0.2 mV, so they were not kept. It now judges each short ramp by the
+level that its restore runs from, drops the fifth conversion, and runs the last short ramp only
+until that reading, so it simulates 9.3 us with 2.3 us of clocked comparator. In `signoff sim`
+runs of 6631b53, three side by side, it took 6.6 minutes at every corner, about 0.7 minutes per
+simulated microsecond. The idle of about 1000 cycles at steps of at most 0.3 ns is now half of
+its time points.
