@@ -36,6 +36,8 @@ PARAMETERS = [
     ("tac_stability", "Integrator loop phase margin", "track, hold and reset states"),
     ("boost_stability", "Cascode boost loop phase margin", "track, hold and reset states"),
     ("source_headroom", "Least source saturation margin", "ramp and rundown"),
+    ("integrator_headroom", "Least integrator saturation margin", "ramp, hold and rundown"),
+    ("history_shift", "Restore offset after a long idle", "against the same ramp after a full-scale conversion"),
 ]
 
 

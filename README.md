@@ -69,6 +69,7 @@ Written from the values.csv of signoff/bustac.toml and signoff/core.toml in the 
 | logic_hold_slack | at least 0 ns | 0.0755 | not judged | not judged | routed logic, worse of the kit's slow and fast corners | met |
 | history_shift | at most 0.25 LSB | not run | not run | not run | none | not run, listed as pending |
 | source_headroom | at least 50 mV | 79.74 | 68.3 | 89.93 | schematic | met |
+| integrator_headroom | at least 50 mV | not run | not run | not run | none | not run, listed as pending |
 | boost_stability | at least 60 deg | 70.95 | 70.71 | 70.57 | schematic | met |
 | startup_time | at most 10 us | 4.264 | 3.673 | 4.293 | schematic | met |
 | conversion_error_corners | at most 2 LSB | 1.008 | 2.017 | 0.9741 | extracted core | missed |
