@@ -147,7 +147,9 @@ def block_deck(folder, mid_over):
     """Currents at the mid-swing levels and capacitances at 1 MHz, each copy of the blocks with its own bias tree.
 
     vin is held at the integrator's input level, where the loop keeps it through a ramp, and vout
-    with it, so that the closed reset switch carries nothing and the vin source takes exactly I_F.
+    with it, so that the open reset switch carries nothing and the vin source takes exactly I_F. The
+    integrator is out of reset, because in reset the track gate closes the sampler's switches and
+    joins v0 to vout.
     v0 is held at the middle of the held levels, which a restore sweeps, so I_S is its mid-swing
     value. Each capacitance is the imaginary part of an admittance at 1 MHz, where the 1 GH loop
     inductor is open and the integrator's gain is still high: CF from the voltage that a current
@@ -164,7 +166,7 @@ def block_deck(folder, mid_over):
         "* fast sources into vin and the slow source into v0, range A and range B",
     ]
     for name, range_level in (("a", "low"), ("b", "high")):
-        lines += block_copy(name, range_level, "high", "high", "low", "high")
+        lines += block_copy(name, range_level, "high", "low", "low", "high")
         lines += [f"vfast_{name} vin_{name} 0 0.4", f"vhold_{name} vout_{name} 0 0.4", f"vslow_{name} v0_{name} 0 0.4"]
     lines += [
         "",

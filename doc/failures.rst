@@ -640,6 +640,14 @@ Refresh as long as the reset
    and the ramp after the idle again comes out larger. The leakage path is not found, and
    history_shift stays open at ff_hot.
 
+Slow current measured through the track gate
+   The model testbench measured I_S with the integrator in reset, vout held at the input level and
+   v0 at the middle of the held levels. Once the track gate closed the sampler's switches in every
+   reset, that held v0 against vout through the top switch, and the clean-clone run of 1b6c656
+   read I_S as -0.16 mA and stopped at every corner. The current copies now keep the integrator out
+   of reset, where the open reset switch still carries nothing, and the model at tt reads inl_a
+   0.066 LSB and model_agreement 0.58% (`signoff sim` at the commit that mends it).
+
 Metal4 spine against a capacitor line
    With the track gate at the end of the device rows, the vss spine landed 0.15 um beside the
    line of another net in the capacitor channel (M4.b). The spine placement counted the capacitor
