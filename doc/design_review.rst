@@ -453,9 +453,9 @@ repaired in its testbench, and the runs named below cover it.
      - ramp_linearity and the model at every corner (ramp_nonlinearity, inl_a, model_agreement).
        The hold step at tt (doc/hold_step.rst, `make hold-step` at 09f504b, extracted core) is
        -1.73 LSB at 6.5 ns and -2.63 LSB at 18.5 ns, and the held levels lie within 0.080 LSB of
-       their best line. In `signoff sim` runs at 09f504b ramp_nonlinearity read 0.080, 0.066 and
-       0.110 LSB at tt, ss_cold and ff_hot, and the model at tt and ss_cold gave inl_a 0.033 and
-       0.260 LSB and model_agreement 0.84 and 0.79%.
+       their best line. In the clean-clone run of 95020a3 (C0 tracking through every reset)
+       ramp_nonlinearity read 0.034, 0.039 and 0.081 LSB at tt, ss_cold and ff_hot, inl_a 0.066,
+       0.130 and 0.114 LSB, and model_agreement 0.58, 0.79 and 1.01%.
    * - R25
      - serious
      - noise took the fast source over 12.5 ns and the slow one over 800 ns, the middle of the
@@ -464,9 +464,9 @@ repaired in its testbench, and the runs named below cover it.
        of the ramp gate and the logic path, 1.15 ns) and its restore of 64 times that, with the
        slope from CF measured with its trim and the capacitance on vin. The arrival time is
        printed beside jitter_ps.
-     - noise at every corner: 45.9, 39.3 and 50.9 ps at tt, ss_cold and ff_hot (`signoff sim`
-       runs at 8ac692a, schematic leaves), against 40.2, 33.8 and 45.0 ps at mid-scale. The stretch
-       row stays missed.
+     - noise at every corner: 45.8, 39.3 and 50.4 ps at tt, ss_cold and ff_hot in the clean-clone
+       run of 95020a3 (schematic leaves, arrival_ns 19.9), against 40.2, 33.8 and 45.0 ps at
+       mid-scale. The stretch row stays missed.
    * - R26
      - moderate
      - tac_loop and noise hung C0 straight on vout, without the sampler's switches, and vin
@@ -474,8 +474,8 @@ repaired in its testbench, and the runs named below cover it.
      - tac_loop, boost_loop and noise load vin with the ramp source leaf and vout with the
        sampler leaf (top switch closed in track, with the comparator's input on v0), and the loop
        testbenches add a state with the ramp running.
-     - tac_stability 83.75, 73.22 and 87.45 deg and boost_stability 72.36, 72.17 and 71.93 deg
-       at tt, ss_cold and ff_hot (`signoff sim` runs at 8ac692a, schematic leaves).
+     - tac_stability 82.85, 72.14 and 85.60 deg and boost_stability 72.43, 72.33 and 72.19 deg
+       at tt, ss_cold and ff_hot in the clean-clone run of 95020a3 (schematic leaves).
    * - R27
      - moderate
      - headroom probed only the sources, cascodes and steering devices, while the crossed
@@ -485,8 +485,8 @@ repaired in its testbench, and the runs named below cover it.
        and the load cascode leg were moved in the bias tree. The input device and the cascode
        need about 0.33 V under the lowest vout at ff_hot and have 0.29 V, so the row is missed
        until vref, the swing or the stack changes.
-     - headroom at every corner: integrator_headroom -19.3, -5.8 and -52.1 mV at tt, ss_cold and
-       ff_hot (`signoff sim` runs at f70fd80, schematic leaves), listed in signoff/pending. The
+     - headroom at every corner: integrator_headroom -18.2, -6.9 and -52.1 mV at tt, ss_cold and
+       ff_hot in the clean-clone run of 95020a3 (schematic leaves), listed in signoff/pending. The
        crossed corners were run again with the block testbenches on the bias tree
        (doc/crossed_corners.rst).
 

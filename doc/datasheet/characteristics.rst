@@ -1,6 +1,6 @@
 .. written by make datasheet from the run in doc/results, do not edit
 
-Figures from signoff/bustac.toml and signoff/core.toml in the clean-clone `.ci/run` of commit 87bd9d5 (2026-12-20, 8 cores, empty HOME); the values.csv files beside this one are signoff's own, copied by `make results`.
+Figures from the clean-clone `.ci/run` of commit 95020a3 (2026-12-21, 8 cores, empty HOME).
 
 .. list-table::
    :header-rows: 1
@@ -15,99 +15,99 @@ Figures from signoff/bustac.toml and signoff/core.toml in the clean-clone `.ci/r
      - Source
    * - Bin width, range A
      - 10 mismatch samples at each corner
-     - 95.88
-     - 97.54
-     - 99.35
+     - 95.8
+     - 97.56
+     - 99.17
      - ps
      - extracted core
    * - Bin width, range B
      - 
-     - 193.3
-     - 194.8
-     - 196.5
+     - 192.7
+     - 194.3
+     - 195.8
      - ps
      - extracted core
    * - Bin width from the codes of three hits
      - range A, whole circuit
-     - 97.65
-     - 98.55
-     - 98.57
+     - 96.76
+     - 97.64
+     - 97.67
      - ps
      - extracted core
    * - Code error against the ideal code
      - three hits, range A, whole circuit
-     - 0.9741
-     - 1.008
-     - 2.017
+     - 0.02486
+     - 0.02486
+     - 1.045
      - LSB
      - extracted core
    * - Sampled-ramp nonlinearity
      - 16 stop times, range A
-     - 0.08225
-     - 0.08225
-     - 0.1177
+     - 0.03376
+     - 0.03376
+     - 0.08126
      - LSB
      - extracted core
    * - DNL, range A
      - 65,536 stratified arrivals
-     - 0.002015
-     - 0.002015
-     - 0.01233
+     - 0.004431
+     - 0.004431
+     - 0.006052
      - LSB
      - model
    * - INL, range A, untrimmed
      - 65,536 stratified arrivals
-     - 0.02289
-     - 0.02289
-     - 0.3341
+     - 0.06622
+     - 0.06622
+     - 0.1296
      - LSB
      - model
    * - INL, range B, untrimmed
      - 65,536 stratified arrivals
-     - 0.02327
-     - 0.02327
-     - 0.3334
+     - 0.06753
+     - 0.06753
+     - 0.1334
      - LSB
      - model
    * - Model bin width against the transistors
      - range A
-     - 0.3732
-     - 0.8285
-     - 1.34
+     - 0.5808
+     - 0.5808
+     - 1.009
      - %
      - model
    * - Conversion time at full scale, range A
      - hit to valid code
-     - 1237
-     - 1237
      - 1243
+     - 1243
+     - 1250
      - ns
      - extracted core
    * - Conversion time at full scale, range B
      - hit to valid code
-     - 1268
-     - 1268
-     - 1268
+     - 1275
+     - 1275
+     - 1275
      - ns
      - extracted core
    * - Analog supply power
      - mean over a full-scale conversion, tt only
      - 
-     - 102.9
+     - 104.2
      - 
      - uW
      - extracted core
    * - Single-shot noise (estimate from .noise)
      - rms, without quantization
-     - 33.81
-     - 40.16
-     - 45.02
+     - 39.32
+     - 45.77
+     - 50.41
      - ps
      - schematic
    * - Restore offset after a full-scale hit
      - shortest hit, ss_cold only
      - 
-     - 0.1509
+     - 0.02021
      - 
      - LSB
      - extracted core
@@ -120,22 +120,36 @@ Figures from signoff/bustac.toml and signoff/core.toml in the clean-clone `.ci/r
      - schematic
    * - Integrator loop phase margin
      - track, hold and reset states
-     - 71.3
-     - 80.46
-     - 80.46
+     - 72.14
+     - 82.85
+     - 85.6
      - deg
      - schematic
    * - Cascode boost loop phase margin
      - track, hold and reset states
-     - 70.57
-     - 70.95
-     - 70.95
+     - 72.19
+     - 72.43
+     - 72.43
      - deg
      - schematic
    * - Least source saturation margin
      - ramp and rundown
-     - 68.3
+     - 68.29
      - 79.74
      - 89.93
      - mV
      - schematic
+   * - Least integrator saturation margin
+     - ramp, hold and rundown
+     - -52.15
+     - -18.17
+     - -6.897
+     - mV
+     - schematic
+   * - Restore offset after a long idle
+     - against the same ramp after a full-scale conversion
+     - 0.1402
+     - 0.1948
+     - 3.052
+     - LSB
+     - extracted core

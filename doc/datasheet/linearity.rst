@@ -2,4 +2,4 @@
 
 .. figure:: datasheet/linearity.png
 
-   DNL and INL of range A at each corner, model fitted at that corner. From signoff/bustac.toml and signoff/core.toml in the clean-clone `.ci/run` of commit 87bd9d5 (2026-12-20, 8 cores, empty HOME); the values.csv files beside this one are signoff's own, copied by `make results`
+   DNL and INL of range A at each corner, model fitted at that corner. From the clean-clone `.ci/run` of commit 95020a3 (2026-12-21, 8 cores, empty HOME)

@@ -2,4 +2,4 @@
 
 .. figure:: datasheet/noise.png
 
-   Noise contributions at each corner, referred to the arrival time, schematic, estimates from .noise. From signoff/bustac.toml and signoff/core.toml in the clean-clone `.ci/run` of commit 87bd9d5 (2026-12-20, 8 cores, empty HOME); the values.csv files beside this one are signoff's own, copied by `make results`
+   Noise contributions at each corner, referred to the arrival time, schematic, estimates from .noise. From the clean-clone `.ci/run` of commit 95020a3 (2026-12-21, 8 cores, empty HOME)

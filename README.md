@@ -44,37 +44,37 @@ specification's, from signoff/bustac.limits.toml, and the project's own, from
 signoff/bustac.toml and signoff/core.toml. A row listed in signoff/pending is still open.
 
 <!-- results: written by make results, do not edit -->
-Written from the values.csv of signoff/bustac.toml and signoff/core.toml in the clean-clone `.ci/run` of commit 87bd9d5 (2026-12-20, 8 cores, empty HOME); the values.csv files beside this one are signoff's own, copied by `make results`.
+Written from the values.csv of the clean-clone `.ci/run` of commit 95020a3 (2026-12-21, 8 cores, empty HOME).
 
 | row | limit | tt | ss_cold | ff_hot | source | state |
 |---|---|---|---|---|---|---|
-| bin_width_a | 89.88 to 105.47 ps | 96.91 to 98.5 (10 samples) | 95.88 to 97.74 (10 samples) | 97.89 to 99.35 (10 samples) | extracted core | met |
-| bin_width_b | 179.69 to 210.92 ps | 194.8 | 193.3 | 196.5 | extracted core | met |
-| ramp_nonlinearity | at most 1 LSB | 0.08225 | 0.1177 | 0.09573 | extracted core | met |
-| dnl_a | at most 0.5 LSB | 0.002015 | 0.01233 | 0.004137 | model, fitted to block runs of the extracted core | met |
-| inl_a | at most 1 LSB | 0.02289 | 0.3341 | 0.07842 | model, fitted to block runs of the extracted core | met |
-| model_agreement | at most 3 % | 0.8285 | 0.3732 | 1.34 | model, fitted to block runs of the extracted core | met |
-| conversion_time_a | at most 1400 ns | 1237 | 1237 | 1243 | extracted core | met |
-| conversion_time_b | at most 1400 ns | 1268 | 1268 | 1268 | extracted core | met |
-| conversion_lsb | 89.88 to 105.47 ps | 98.55 | 97.65 | 98.57 | extracted core | met |
-| conversion_error | at most 2 LSB | 1.008 | not judged | not judged | extracted core | met |
-| analog_power | at most 150 uW | 102.9 | not judged | not judged | extracted core | met |
-| tac_stability | at least 60 deg | 80.46 | 71.3 | 80.01 | schematic | met |
-| noise | at most 30 ps, stretch | 40.16 | 33.81 | 45.02 | schematic | missed |
-| inl_b | at most 1 LSB, stretch | 0.02327 | 0.3334 | 0.07749 | model, fitted to block runs of the extracted core | met |
+| bin_width_a | 89.88 to 105.47 ps | 96.62 to 98.55 (10 samples) | 95.8 to 97.89 (10 samples) | 97.44 to 99.17 (10 samples) | extracted core | met |
+| bin_width_b | 179.69 to 210.92 ps | 194.3 | 192.7 | 195.8 | extracted core | met |
+| ramp_nonlinearity | at most 1 LSB | 0.03376 | 0.0386 | 0.08126 | extracted core | met |
+| dnl_a | at most 0.5 LSB | 0.004431 | 0.006052 | 0.005059 | model, fitted to block runs of the extracted core | met |
+| inl_a | at most 1 LSB | 0.06622 | 0.1296 | 0.1144 | model, fitted to block runs of the extracted core | met |
+| model_agreement | at most 3 % | 0.5808 | 0.7886 | 1.009 | model, fitted to block runs of the extracted core | met |
+| conversion_time_a | at most 1400 ns | 1243 | 1243 | 1250 | extracted core | met |
+| conversion_time_b | at most 1400 ns | 1275 | 1275 | 1275 | extracted core | met |
+| conversion_lsb | 89.88 to 105.47 ps | 97.64 | 96.76 | 97.67 | extracted core | met |
+| conversion_error | at most 2 LSB | 0.02486 | not judged | not judged | extracted core | met |
+| analog_power | at most 150 uW | 104.2 | not judged | not judged | extracted core | met |
+| tac_stability | at least 60 deg | 82.85 | 72.14 | 85.6 | schematic | met |
+| noise | at most 30 ps, stretch | 45.77 | 39.32 | 50.41 | schematic | missed |
+| inl_b | at most 1 LSB, stretch | 0.06753 | 0.1334 | 0.1137 | model, fitted to block runs of the extracted core | met |
 | logic_bench | at most 0 | 0 | not judged | not judged | RTL | met |
 | logic_reset | at most 0 | 0 | not judged | not judged | RTL | met |
 | logic_route | at most 0 | 0 | not judged | not judged | routed logic, worse of the kit's slow and fast corners | met |
-| logic_setup_slack | at least 0 ns | 0.4114 | not judged | not judged | routed logic, worse of the kit's slow and fast corners | met |
-| logic_hold_slack | at least 0 ns | 0.0755 | not judged | not judged | routed logic, worse of the kit's slow and fast corners | met |
-| history_shift | at most 0.25 LSB | not run | not run | not run | none | not run, listed as pending |
-| source_headroom | at least 50 mV | 79.74 | 68.3 | 89.93 | schematic | met |
-| integrator_headroom | at least 50 mV | not run | not run | not run | none | not run, listed as pending |
-| boost_stability | at least 60 deg | 70.95 | 70.71 | 70.57 | schematic | met |
+| logic_setup_slack | at least 0 ns | 0.3892 | not judged | not judged | routed logic, worse of the kit's slow and fast corners | met |
+| logic_hold_slack | at least 0 ns | 0.0732 | not judged | not judged | routed logic, worse of the kit's slow and fast corners | met |
+| history_shift | at most 0.25 LSB | 0.1948 | 0.1402 | 3.052 | extracted core | missed, listed as pending |
+| source_headroom | at least 50 mV | 79.74 | 68.29 | 89.93 | schematic | met |
+| integrator_headroom | at least 50 mV | -18.17 | -6.897 | -52.15 | schematic | missed, listed as pending |
+| boost_stability | at least 60 deg | 72.43 | 72.33 | 72.19 | schematic | met |
 | startup_time | at most 10 us | 4.264 | 3.673 | 4.293 | schematic | met |
-| conversion_error_corners | at most 2 LSB | 1.008 | 2.017 | 0.9741 | extracted core | missed |
-| vref_memory | at most 0.25 LSB | not judged | 0.1509 | not judged | extracted core | met |
-| core_expansion | 59.26 to 69.54 | 64.18 | 64.88 | 63.52 | extracted | met |
+| conversion_error_corners | at most 2 LSB | 0.02486 | 1.045 | 0.9829 | extracted core | met |
+| vref_memory | at most 0.25 LSB | not judged | 0.02021 | not judged | extracted core | met |
+| core_expansion | 59.26 to 69.54 | 64.37 | 65.13 | 63.78 | extracted | met |
 <!-- end of results -->
 
 bin_a, bin_b, ramp_linearity, headroom and history drive ramp_on through a kit buffer into bustac
@@ -136,26 +136,29 @@ unconnected.
 
 ## Simulation time
 
-Every figure here is from the clean-clone `.ci/run` that the results table names (commit 87bd9d5),
-on 8 cores, with the extracted core. The whole run took 23.3 minutes, 17.5 of them in the spec
-check of signoff/bustac.toml and 4.5 in its faults check, and 131 minutes of CPU time (user plus
-system), against the 30 minutes and 150 minutes aimed at. By its CPU time it would take a little
-over an hour on a 2-core machine. The times are wall minutes of each run while 8 ran at once, and
-the simulated times are the decks' own stop times. The same run on this machine has varied by
-about 10% in CPU time from one clean clone to the next.
+Every figure here is from the clean-clone `.ci/run` that the results table names (commit 95020a3),
+on 8 cores, with the extracted core, run as `/usr/bin/time -v bash .ci/run` with an empty HOME.
+The whole run took 49.8 minutes, 36.6 of them in the spec check of signoff/bustac.toml and 11.2 in its faults check, and
+261 minutes of CPU time (user plus system), against the 30 minutes and 150 minutes aimed at, so
+both budgets are missed and stand in signoff/pending (simulation_cost). The machine of this run is
+about 1.85 times slower than the one that measured commit 87bd9d5 (23.3 minutes and 131 minutes):
+bin_a took 2.3 to 3.0 minutes a run here against 1.3 to 1.6 there, with the same deck. The times
+are wall minutes of each run while 8 ran at once, and the simulated times are the decks' own stop
+times.
 
 | testbench | runs in CI | simulated us a run | minutes a run | minutes per simulated us | budget (min/us) | minutes in all |
 |---|---|---|---|---|---|---|
-| conversion | 3 corners | 3.44 | 7.4 to 8.9 | 2.16 to 2.58 | 2 | 24.1 |
-| conversion_b | 3 corners | 2.39 | 3.8 to 4.1 | 1.60 to 1.71 | 1.5 | 11.8 |
-| vref_memory | ss_cold | 3.62 | 5.4 | 1.50 | 1.5 | 5.4 |
-| bin_a | 3 corners x 10 samples | 2.07 | 1.3 to 1.6 | 0.62 to 0.76 | 1.2 | 42.5 |
-| bin_b | 3 corners | 2.10 | 1.4 to 2.2 | 0.66 to 1.04 | 1.2 | 5.1 |
-| ramp_linearity | 3 corners | 16 ramps and a rundown | 2.6 to 2.8 | | | 8.1 |
-| model | 3 corners | block runs and 2 x 65,536 conversions of the model | 2.6 to 2.9 (about 4 of CPU) | | | 8.2 |
-| headroom | 3 corners | 2 ramps and a rundown | 1.2 | | | 3.5 |
-| boost_loop, noise, startup, tac_loop | 3 corners each | ac, .noise, 30 us | 0.1 to 0.3 | | | 1.9 |
-| flow | once | OpenROAD, 2 threads | 1.8 | | | 1.8 |
+| conversion | 3 corners | 3.44 | 15.0 to 17.0 | 4.35 to 4.93 | 2 | 48.2 |
+| conversion_b | 3 corners | 2.39 | 7.8 to 8.4 | 3.28 to 3.50 | 1.5 | 24.4 |
+| vref_memory | ss_cold | 3.62 | 10.9 | 3.01 | 1.5 | 10.9 |
+| history | 3 corners | 9.3 | 5.4 to 6.1 | 0.58 to 0.65 | | 17.1 |
+| bin_a | 3 corners x 10 samples | 2.07 | 2.3 to 3.0 | 1.11 to 1.47 | 1.2 | 78.7 |
+| bin_b | 3 corners | 2.10 | 2.5 to 2.9 | 1.20 to 1.38 | 1.2 | 8.1 |
+| ramp_linearity | 3 corners | 16 ramps and a rundown | 3.2 to 3.7 | | | 10.2 |
+| model | 3 corners | block runs and 2 x 65,536 conversions of the model | 3.9 to 4.3 (two ngspice runs side by side) | | | 12.3 |
+| headroom | 3 corners | 2 ramps and a rundown | 1.5 to 1.6 | | | 4.8 |
+| boost_loop, noise, startup, tac_loop | 3 corners each | ac, .noise, 30 us | 0.2 to 1.5 | | | 8.7 |
+| flow | once | OpenROAD, 2 threads | 3.3 | | | 3.3 |
 | logic | once | 1.24 ms of RTL in Icarus | under 0.1 | | | under 0.1 |
 
 The whole-circuit testbenches carry the ramp gate's kit cells, which add about as many
@@ -164,8 +167,12 @@ truncation tolerance to 1. conversion_b and vref_memory restore ngspice's defaul
 takes 41% fewer iterations. The conversion testbench takes 2, because larger tolerances leave
 every ramp about 0.8 LSB high, which moves absolute codes but not bin widths. conversion and
 conversion_b ran over their budgets of 2 and 1.5 minutes per simulated microsecond in this run
-(2.58 and 1.71 at worst), and the conversion testbench took 7.4 to 8.9 minutes a run against the
-5 minutes aimed at for a whole-circuit testbench; these budgets are missed and stated here. bin_a,
+(4.93 and 3.50 at worst, 2.58 and 1.71 on the faster machine), and the conversion testbench took
+15.0 to 17.0 minutes a run against the 5 minutes aimed at for a whole-circuit testbench; these
+budgets are missed and stated here. This stop took the model testbench's two extra conversions
+out (its transistor bin width is now the secant of its held ramps, 69 s of CPU time in each of its
+six runs) and ends the rundowns of ramp_linearity and headroom at their crossing, and it added
+history (17.1 minutes), whose long idle around a refresh is half of its time points. bin_a,
 bin_b, ramp_linearity and headroom leave the ramp gate out and drive ramp_on through a kit buffer.
 bin_a and bin_b keep gear with steps of up to 0.3 ns, because cheaper steps each stopped one
 mismatch sample. The model testbench runs its independent ngspice runs side by side, one thread
