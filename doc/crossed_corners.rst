@@ -39,14 +39,17 @@ corners is in CI, and the locked corners stay as they are.
 Results
 -------
 
-The figures below are from `signoff sim benches/crossed.toml BENCH --corner CORNER` at f70fd80,
-where tac_ramp, sampler_hold and ramp_source_op take vbp, vbp_hi and vbpc from the bias tree
-(the cascode bias is the unit-source replica under four replica cascodes), with the vbnc tap and
-the load cascode leg of that commit. bias_op and comparator were not run again at f70fd80, and
-their figures below are those of the earlier record, before the tap and the leg moved.
+The figures below are from `signoff sim benches/crossed.toml BENCH --corner CORNER`, where
+tac_ramp, sampler_hold and ramp_source_op take vbp, vbp_hi and vbpc from the bias tree (the
+cascode bias is the unit-source replica under four replica cascodes). tac_ramp, sampler_hold and
+ramp_source_op at ff_low_hot ran at f70fd80, with the vbnc tap and the load cascode leg of that
+commit. bias_op at all four corners and ramp_source_op at the other three ran at 0c1a1ab, whose
+bias tree is that of f70fd80. The comparator was not run again, and its figures below are those
+of the earlier record, before the tap and the leg moved.
 
 bias_op works at all four corners. vref is 0.601, 0.507, 0.603 and 0.504 V in the order of the
-table above, and every line settles within 0.64 us.
+table above, every line settles within 0.64 us, and the unit source keeps 75.3, 85.7, 80.9 and
+80.9 mV of margin.
 
 The comparator's clear holds at the three corners that were run to their end: it clears 26.2 ns
 (ss_high_cold), 24.9 ns (ff_low_hot) and 23.9 ns (tt_res_wcs_cap_bcs) after the last clock, with
@@ -58,7 +61,9 @@ tt_res_wcs_cap_bcs, where the output toggles after its first rise near the trip.
 With the bias tree's cascode bias the ramp source keeps 84.6 mV on its sources and 111.5 mV on
 its cascodes at ff_low_hot (112 and 87 mV with the earlier long-diode fixture), its steering
 device sits 82.1 mV into triode there, and I_F is 4.06 uA (2.03 uA in range B, now switched by
-the bias tree's own range switch). ramp_source_op was run at ff_low_hot only.
+the bias tree's own range switch). At ss_high_cold it keeps 74.1 mV on its sources, 305.8 mV on
+its cascodes and 130.3 mV on its steering device (I_F 3.97 uA), and at both tt crossings 79.8,
+202.8 and 23.3 mV (I_F 4.02 uA).
 
 The sampler's slow stack keeps 74.2 mV at ss_high_cold and 79.5 mV at both tt crossings. At
 ff_low_hot it keeps -1.6 mV (-26.7 mV with the earlier fixture). sampler_hold takes that margin
