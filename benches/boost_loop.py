@@ -32,7 +32,8 @@ def copy(name, state, inject):
     """One copy of the integrator with its own bias tree and the loads of the core: inject is 'v' or 'i'."""
     rst = "high_s" if state == "reset" else "low_s"
     ramp = "high_s" if state == "ramp" else "low_s"
-    smp = "high_s" if state in ("track", "ramp") else "low_s"
+    # the core's track gate closes the sampler whenever rst is high
+    smp = "high_s" if state in ("track", "ramp", "reset") else "low_s"
     vac, iac = ("1", "0") if inject == "v" else ("0", "1")
     lines = [
         f"iref_{name} vdd iref_{name} 5u",

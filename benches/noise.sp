@@ -60,12 +60,10 @@ ldc vout_tac dc_tac 1g
 vshift dc_tac vin_tac 0
 iinject 0 vin_tac dc 0 ac 0
 
-* integrator in reset, cf charged between vin and vref, the sampler open with v0 at a held level
+* integrator in reset, cf charged between vin and vref, the sampler closed on vout by the core's track gate
 xbrst_on rst_on high_s vdd_dig 0 sg13g2_buf_2
 xtac_reset vdd 0 vbnc vbpl vbplc vref rst_on vin_reset vout_reset tac
-xload_reset vdd 0 vdd_dig vbp vbp_hi vbpc low_s low_s vin_reset vout_reset v0_reset tac_loads
-lheld v0_reset held 1g
-vheld held 0 0.4
+xload_reset vdd 0 vdd_dig vbp vbp_hi vbpc low_s high_s vin_reset vout_reset v0_reset tac_loads
 
 * comparator input stage in its integration phase
 * the drains of the input pair are held a quarter volt below vdd, where they sit halfway
@@ -111,7 +109,6 @@ set vin_level = "$&vin_level"
 set shift = "$&shift"
 alter vhold_fast dc = $vin_level
 alter vshift dc = $shift
-alter vheld dc = $&held_level
 op
 let i_fast = i(vsense_fast)
 set i_fast = "$&i_fast"
@@ -150,7 +147,6 @@ set mid_level = "$&mid_level"
 set shift = "$&shift"
 alter vhold_slow dc = $mid_level
 alter vshift dc = $shift
-alter vheld dc = $full_level
 op
 let kelvin = v(celsius) + 273.15
 let i_fast = i(vsense_fast)

@@ -74,24 +74,22 @@ vs_b_h dc_b_h vin_b_h dc 0
 lv0_b_h v0_b_h held 1g
 itest_b_h 0 vout_b_h dc 0 ac 1
 
-* reset
+* reset, the sampler closed on vout, because the core's track gate closes it whenever rst is high
 iref_a_r vdd iref_a_r 5u
 xbias_a_r vdd 0 iref_a_r range_q vbp_a_r vbp_hi_a_r vbpc_a_r vbnc_a_r vbpl_a_r vbplc_a_r vref_a_r vbnp_a_r bias
 xbrst_a_r rst_a_r high_s vdd_dig 0 sg13g2_buf_2
 xtac_a_r vdd 0 vbnc_a_r vbpl_a_r vbplc_a_r vref_a_r rst_a_r vin_a_r vout_a_r tac
-xload_a_r vdd 0 vdd_dig vbp_a_r vbp_hi_a_r vbpc_a_r low_s low_s vin_a_r vout_a_r v0_a_r tac_loads
+xload_a_r vdd 0 vdd_dig vbp_a_r vbp_hi_a_r vbpc_a_r low_s high_s vin_a_r vout_a_r v0_a_r tac_loads
 lb_a_r vout_a_r dc_a_r 1g
 vs_a_r dc_a_r vin_a_r dc 0
-lv0_a_r v0_a_r held 1g
 itest_a_r 0 vin_a_r dc 0 ac 1
 iref_b_r vdd iref_b_r 5u
 xbias_b_r vdd 0 iref_b_r range_q vbp_b_r vbp_hi_b_r vbpc_b_r vbnc_b_r vbpl_b_r vbplc_b_r vref_b_r vbnp_b_r bias
 xbrst_b_r rst_b_r high_s vdd_dig 0 sg13g2_buf_2
 xtac_b_r vdd 0 vbnc_b_r vbpl_b_r vbplc_b_r vref_b_r rst_b_r vin_b_r vout_b_r tac
-xload_b_r vdd 0 vdd_dig vbp_b_r vbp_hi_b_r vbpc_b_r low_s low_s vin_b_r vout_b_r v0_b_r tac_loads
+xload_b_r vdd 0 vdd_dig vbp_b_r vbp_hi_b_r vbpc_b_r low_s high_s vin_b_r vout_b_r v0_b_r tac_loads
 lb_b_r vout_b_r dc_b_r 1g
 vs_b_r dc_b_r vin_b_r dc 0
-lv0_b_r v0_b_r held 1g
 itest_b_r 0 vout_b_r dc 0 ac 1
 .option method=gear reltol=1e-4
 .save v(vin_a_t) v(vout_a_t) v(vref_a_t) v(vin_b_t) v(vout_b_t) v(vin_a_p) v(vout_a_p) v(vref_a_p) v(vin_b_p)

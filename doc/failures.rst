@@ -655,3 +655,19 @@ Metal4 spine against a capacitor line
    reaches that channel now runs on its own net's line or keeps metal4 spacing from every line.
    The rule moved only the spines of vss, vref, vdd and t_rst_b, besides those of rst and smp,
    whose terminals the gate moved.
+
+Sampler open in the loop testbenches' reset state
+   tac_loop, boost_loop and noise loaded their reset state with the sampler open and v0 held
+   apart, as the logic's smp low had left it before the track gate. Since the gate closes the
+   sampler whenever rst is high, the reset state now has C0 on vout. In `signoff sim` runs of the
+   commit that mends it, tac_stability reads 82.85, 78.64 and 85.60 deg, boost_stability 72.41,
+   71.03 and 72.19 deg and jitter_ps 45.58, 39.23 and 50.21 ps at tt, ss_cold and ff_hot, against
+   82.85, 72.14 and 85.60 deg, 72.43, 72.33 and 72.19 deg and 45.77, 39.32 and 50.41 ps in the
+   clean-clone run of 95020a3.
+
+Last short ramp of history without its hold
+   The first run of the shortened history testbench dropped the smp fall and the rd rise of its
+   last short ramp with the lines of the removed fifth conversion, so the held level's measure
+   found no rd edge and signoff reported the row as not measured. The two edges are back in the
+   stimulus.
+
