@@ -475,7 +475,9 @@ repaired in its testbench, and the runs named below cover it.
        sampler leaf (top switch closed in track, with the comparator's input on v0), and the loop
        testbenches add a state with the ramp running.
      - tac_stability 82.85, 72.14 and 85.60 deg and boost_stability 72.43, 72.33 and 72.19 deg
-       at tt, ss_cold and ff_hot in the clean-clone run of 95020a3 (schematic leaves).
+       at tt, ss_cold and ff_hot in the clean-clone run of 95020a3 (schematic leaves). With the
+       sampler closed in the reset state, as the track gate closes it, `signoff sim` runs of
+       26be8f9 read 82.85, 78.64 and 85.60 deg and 72.41, 71.03 and 72.19 deg.
    * - R27
      - moderate
      - headroom probed only the sources, cascodes and steering devices, while the crossed
