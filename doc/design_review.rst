@@ -451,9 +451,9 @@ repaired in its testbench, and the runs named below cover it.
        and taken back along that line to rd, where the count starts. The model's transistor bin
        width is the secant of its shortest and longest held ramp in one rundown.
      - ramp_linearity and the model at every corner (ramp_nonlinearity, inl_a, model_agreement).
-       The hold step at tt (doc/hold_step.rst, `make hold-step` at 09f504b, extracted core) is
-       -1.73 LSB at 6.5 ns and -2.63 LSB at 18.5 ns, and the held levels lie within 0.080 LSB of
-       their best line. In the clean-clone run of 95020a3 (C0 tracking through every reset)
+       The hold step at tt (doc/hold_step.rst, `make hold-step` at 1a253b9, extracted core with
+       the track gate) is -1.81 LSB at 6.5 ns and -2.89 LSB at 18.5 ns, and the held levels lie
+       within 0.034 LSB of their best line. In the clean-clone run of 95020a3 (C0 tracking through every reset)
        ramp_nonlinearity read 0.034, 0.039 and 0.081 LSB at tt, ss_cold and ff_hot, inl_a 0.066,
        0.130 and 0.114 LSB, and model_agreement 0.58, 0.79 and 1.01%.
    * - R25
