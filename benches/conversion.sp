@@ -10,6 +10,7 @@ whole-circuit conversion, range A, three hits
 .param second={tclock+edge2*tck-tck+4n}
 .csparam tend={tend} supply={vdd}
 .csparam intended1={tclock+edge1*tck} intended2={tclock+edge2*tck} intended3={tclock+edge3*tck}
+.csparam counting1={tclock+(edge1+7)*tck} counting2={tclock+(edge2+7)*tck} counting3={tclock+(edge3+7)*tck}
 .option method=gear reltol=1e-3
 
 vhit hit_source 0 pwl(0 0
@@ -24,10 +25,38 @@ set num_threads=1
 * The codes are absolute, and a truncation tolerance above 2 leaves every ramp about 1 mV (0.8 LSB)
 * high at the default tolerance of 7 (Simulation time, Tolerance). ngspice sets 1 with XSPICE devices.
 set xtrtol=2
-save v(clk) v(hit) v(xdut.ramp_on) v(stop_en) v(xdut.xgate.stop_clock) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) i(vdd)
+save v(clk) v(hit) v(xdut.ramp_on) v(stop_en) v(xdut.xgate.stop_clock) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) i(vdd) v(cmp_read)
+let mid = logic_level / 2
+
+* Each count, from two clk_cmp cycles after rd to the decision, runs at the default tolerance of 7.
+* The held level is set by the reset, the ramp and the hold, which keep 2, and the restore's slope
+* does not move with the tolerance (Simulation time, Windowed tolerance).
+stop when time > $&counting1
 * at ff_hot a step of up to 1 ns stopped the first rundown with 'timestep too small'; 0.3 ns costs nothing at tt
 tran 0.1n $&tend 0 0.3n
-let mid = logic_level / 2
+set xtrtol=7
+delete all
+stop when time > $&counting1 when v(cmp_read) > $&mid
+resume
+set xtrtol=2
+delete all
+stop when time > $&counting2
+resume
+set xtrtol=7
+delete all
+stop when time > $&counting2 when v(cmp_read) > $&mid
+resume
+set xtrtol=2
+delete all
+stop when time > $&counting3
+resume
+set xtrtol=7
+delete all
+stop when time > $&counting3 when v(cmp_read) > $&mid
+resume
+set xtrtol=2
+delete all
+resume
 
 * hit 1
 meas tran hit1 when v(hit)=mid rise=1
