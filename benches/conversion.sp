@@ -29,8 +29,9 @@ save v(clk) v(hit) v(xdut.ramp_on) v(stop_en) v(xdut.xgate.stop_clock) v(valid) 
 let mid = logic_level / 2
 
 * Each count, from two clk_cmp cycles after rd to the decision, runs at the default tolerance of 7.
-* The held level is set by the reset, the ramp and the hold, which keep 2, and the restore's slope
-* does not move with the tolerance (Simulation time, Windowed tolerance).
+* The held level is formed by the reset, the idle, the ramp and the hold, which keep 2, and the
+* restore's slope does not move with the tolerance (Simulation time, Windowed tolerance). ngspice
+* warns that each decision stop starts in the past, and the stop still waits for cmp_read.
 stop when time > $&counting1
 * at ff_hot a step of up to 1 ns stopped the first rundown with 'timestep too small'; 0.3 ns costs nothing at tt
 tran 0.1n $&tend 0 0.3n
