@@ -498,6 +498,34 @@ Input pair against the lowest output
    0.43 V below the lowest vout at ff_hot, so vref, the swing or the stack must change. This is
    open (integrator_headroom in signoff/pending).
 
+Dip of the input drain at the hit
+   Probes of the 18.5 ns ramp in headroom (a698be1, core from its schematic leaves) put the input
+   device's least margin 5 ns after the hit rather than at the lowest vout, when its current
+   steps from 44 to 64 uA. The boost amplifier's 2 uA tail slews gn against the cascode's Cgd
+   while vout falls, so the input drain dipped 30 to 40 mV below its rest (0.163 to 0.132 V at
+   tt). Scratch runs with the boost tail at 8 uA and 16 uA cut the dip to about 25 and 18 mV.
+
+Raised operating point, not kept
+   The branch headroom2 (dfcf34e) raised the whole operating point. The input device ran at
+   30u/0.18u and the cascode at 48u/0.5u, the load and load cascode at four times their W/L with
+   the same gate area, and the boost tail at 16 uA. The reference follower ran at an eightieth
+   of the diode's current density, so that vref rose with temperature above the generator's
+   vtop (0.617, 0.697 and 0.712 V at ss_cold, tt and ff_hot), and vbnc came from a divider at
+   0.32 of vref. headroom then read integrator_headroom 71.4, 64.2 and 58.7 mV at tt, ss_cold and
+   ff_hot, with source_headroom 78.9, 68.3 and 89.1 mV, and boost_loop 81.3, 82.2 and 82.0 deg
+   (`signoff sim` runs, schematic). Two forms on the way failed on the boost loop in reset at
+   ff_hot, where vout is tied to vin (0.23 V, the input device's Vgs) and a drain target near it
+   leaves the cascode no Vds: a third of vref gave -3.9 dB of loop gain, and the input device at
+   0.35 um gave -23.7 dB, because the kit's halo implants raise the threshold at short length,
+   so only the 0.18 um device lifts vin far enough. A whole `signoff run` of the branch
+   (interrupted before the faults) then showed three rows missed that main meets: conversion
+   read codes 5 to 6 LSB high at ff_hot (36, 86 and 146 for 31, 80 and 140) and 1.96 LSB at
+   ss_cold, history read 0.397 LSB at tt, and the model's curvature deck stopped at ff_hot with
+   'timestep too small' at iref. history's start levels 7 cycles after a re-arm that follows a
+   short conversion read -20.8 mV at ff_hot against -9.1 mV on main, so a step after each re-arm
+   (vout now moves from vin to vref, 0.48 V at ff_hot) settles too slowly for a hit that early.
+   The causes were not separated, so the branch stays apart and integrator_headroom stays open.
+
 Load in triode at ff_hot
    The load kept -41 mV at ff_hot and -49 mV at ff_low_hot (scratch runs), because the 423u
    rppd in the load cascode leg gave it only about 0.19 V of Vsd, under its 0.23 V saturation
