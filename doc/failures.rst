@@ -665,8 +665,88 @@ Refresh as long as the reset
    +3.05 LSB at ff_hot. At ff_hot vout stands -5.46 mV from vref 1 ns before the hit after the
    idle, against -3.14 mV 7 cycles after the re-arm that follows a full-scale conversion, so it
    drifts by about 0.8 mV/us while armed, about 0.25 nA into the integrator's input at 85 C,
-   and the ramp after the idle again comes out larger. The leakage path is not found, and
-   history_shift stays open at ff_hot.
+   and the ramp after the idle again comes out larger. The leakage path is found in the next
+   entry.
+
+Gate current of the reset switch's dummy
+   The leakage is the gate current of MS1D, the half-size dummy beside S1. While the integrator
+   is armed its gate (s12_b) sits at vdd and its channel at vin, 1.07 V below at ff_hot, and the
+   thin oxide passes 401 pA into vin. A scratch testbench held bustac without its ramp gate armed
+   and idle (extracted core of a698be1, rst low, smp high, ramp_on and rd low, clock stopped) with
+   a 0 V source in series with every device terminal on vin. Currents 3 us after the re-arm, in
+   pA, positive into vin:
+
+   ===================================== ======== ========= ========
+   terminal on vin                       tt       ss_cold   ff_hot
+   ===================================== ======== ========= ========
+   MS1D gate to channel, both sides      +22.5    +0.03     +401.2
+   XMON drain (junction and overlap)     +0.28    -0.36     +17.1
+   S1 (MS1N)                             -0.35    -0.42     +3.0
+   XMIN gates, four fingers              -5.95    -4.78     -11.5
+   net onto CF                           +15.8    -5.73     +399.4
+   ===================================== ======== ========= ========
+
+   GIDL and GISL stay below 0.2 pA on every terminal, and XMON's channel carries no current. At
+   ff_hot the 399 pA moves vout by -1.14 mV/us, and at tt the 15.8 pA account for about 0.1 LSB
+   of the +0.195 LSB there. The kit's lv NMOS passes far less gate current at short length: a
+   0.5u wide device with 1.07 V across at ff_hot draws 406, 174 and 30 pA at L of 0.5, 0.26
+   and 0.13 um.
+
+Reset switch at the shortest length, not kept
+   The branch leak (2220fff) gave S1 and its dummy L = 0.13 um at the old width ratio (MS1N
+   0.6u/0.13u and MS1D 0.3u/0.13u, against 1u/0.5u and 0.5u/0.5u). On the core extracted after the change, the
+   armed input carries 16.2 pA onto CF at ff_hot (MS1D +11.1, XMON +17.1, S1 +0.24, XMIN -11.4
+   pA), -6.2 pA at tt and -6.5 pA at ss_cold, and history read 0.327 LSB at ff_hot, 0.147 LSB
+   at tt and 0.180 LSB at ss_cold. The short switch has a higher threshold (the kit's halo), so its
+   resistance at ss_cold rises from 5.1 kOhm to about 21 kOhm at the input level. A pair of half
+   that size (0.3u/0.13u and 0.15u/0.13u) leaves 6.8 pA at ff_hot, but reaches about 48 kOhm at
+   ss_cold, where history then read 0.350 LSB with the vbp capacitor below (0.144 LSB at ff_hot
+   and 0.017 LSB at tt), so it was not kept. The start levels also moved by the new layout: the
+   core's vin to vout wiring grew from 3.3 to 4.9 fF, and the settled level after a re-arm went
+   from -2.0 to -3.3 mV at ff_hot (scratch testbench, 100 ns after the re-arm).
+
+Smaller ramp right after a re-arm
+   The larger ramp after a long idle (previous entries) is a smaller one 7 cycles after a re-arm.
+   At the re-arm vout steps from the input level up to vref (290 mV at ff_hot) and pushes vbp
+   through about 2 fF of wiring in the core, and each rd edge of a rundown pushes vbpc through
+   the 9 fF between it and the sampler's gate_idle. Both lines settle over several hundred ns. In a
+   probed copy of history at ff_hot, vbp stood 0.41 mV high and vbpc 2.6 mV low 7 cycles after
+   the re-arm, and XMON delivered 26.95 fC over the short ramp against 27.06 fC after the idle.
+   With the 2 fF taken out of a copy of the extracted core, history at ff_hot read 0.209 LSB
+   instead of 0.327 LSB, and an ideal 2 pF from vbp to vdd gave 0.228 LSB (1 pF gave 0.273 LSB).
+   The branch gave each of vbp and vbpc a 2 pF MIM (36.5u by 36.5u) to vdd in the bias tree. In copies of
+   history with ideal 2 pF capacitors on both lines, the shift read 0.173, 0.021 and 0.090 LSB
+   (ff_hot, tt, ss_cold), and with the two MIMs in the schematic history read 0.166 LSB at
+   ff_hot, 0.021 LSB at tt and 0.097 LSB at ss_cold (`signoff sim` runs of 2220fff, extracted
+   core), so history_shift was met at every corner on the branch. Shielding vbp and vbpc from
+   vout and gate_idle in the core layout would remove the kicks where they start. The figure of
+   history moves by up to 0.08 LSB with the time steps: at ss_cold one circuit read 0.350 LSB in its `signoff sim` run and
+   0.267 LSB in a copy with 0 V sources on vin.
+
+Codes high after the reset switch change
+   With the shorter S1, its dummy and the two MIMs, conversion at ff_hot read 35, 83 and 143 for
+   ideal 31, 80 and 140 (3.97 LSB, `signoff sim` run of 2220fff), against 32, 81 and 140 before,
+   so conversion_error_corners was missed there. In history at ff_hot the held level of the short
+   ramp 7 cycles after a re-arm moved from -80.3 to -83.1 mV. Most of it comes from the layout
+   that the smaller devices gave, not from the devices themselves: the same sizes in a copy of
+   the old extracted core moved it by only 0.2 mV. In the new layout the wiring from vin to vout
+   grew from 3.3 to 4.9 fF (start level about 1.3 mV lower), and the one from XMON's gate to the
+   steering tail fell from 1.10 to 0.53 fF, which by estimate (0.57 fF under the 1.32 V gate step,
+   on CF) gives about 1.5 mV more ramp. conversion at tt read 33, 82 and 142 (1.99 LSB, met
+   by 0.006 LSB, against 0.02 LSB before), and ss_cold was not run on this circuit. The
+   absolute start level and ramp depend on sub-femtofarad wiring near vin and the steering pair,
+   so the offset has to be restored by design rather than by the routing. The branch was not
+   merged, and history_shift stays open at ff_hot with its cause found.
+
+One bin_a sample without a crossing
+   bin_a at tt on 2220fff (decks written by `signoff sim`, run by hand) gave no figure for
+   sample 3: its comparator decided with v0 still 7.9 mV below vref, and the 40 ns that the
+   testbench keeps after the decision ended before v0 crossed vref at a clock edge. The kit draws
+   each mismatch value in the order of the instances, and the two new MIMs in the bias tree draw
+   theirs ahead of the comparator, so every sample held other values than before. The same deck
+   without the two MIMs read 97.69 ps. A sample whose
+   comparator offset is near 8 mV can therefore leave bin_a unmeasured, and the comparator's
+   offset is already open under comparator_offset.
 
 Slow current measured through the track gate
    The model testbench measured I_S with the integrator in reset, vout held at the input level and
