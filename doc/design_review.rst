@@ -453,9 +453,9 @@ repaired in its testbench, and the runs named below cover it.
      - ramp_linearity and the model at every corner (ramp_nonlinearity, inl_a, model_agreement).
        The hold step at tt (doc/hold_step.rst, `make hold-step` at 1a253b9, extracted core with
        the track gate) is -1.81 LSB at 6.5 ns and -2.89 LSB at 18.5 ns, and the held levels lie
-       within 0.034 LSB of their best line. In the clean-clone run of 95020a3 (C0 tracking through every reset)
-       ramp_nonlinearity read 0.034, 0.039 and 0.081 LSB at tt, ss_cold and ff_hot, inl_a 0.066,
-       0.130 and 0.114 LSB, and model_agreement 0.58, 0.79 and 1.01%.
+       within 0.034 LSB of their best line. In the clean-clone run of 108053b (C0 tracking through
+       every reset) ramp_nonlinearity read 0.034, 0.039 and 0.081 LSB at tt, ss_cold and ff_hot,
+       inl_a 0.066, 0.130 and 0.114 LSB, and model_agreement 0.58, 0.79 and 1.01%.
    * - R25
      - serious
      - noise took the fast source over 12.5 ns and the slow one over 800 ns, the middle of the
@@ -464,8 +464,8 @@ repaired in its testbench, and the runs named below cover it.
        of the ramp gate and the logic path, 1.15 ns) and its restore of 64 times that, with the
        slope from CF measured with its trim and the capacitance on vin. The arrival time is
        printed beside jitter_ps.
-     - noise at every corner: 45.8, 39.3 and 50.4 ps at tt, ss_cold and ff_hot in the clean-clone
-       run of 95020a3 (schematic leaves, arrival_ns 19.9), against 40.2, 33.8 and 45.0 ps at
+     - noise at every corner: 45.6, 39.2 and 50.2 ps at tt, ss_cold and ff_hot in the clean-clone
+       run of 108053b (schematic leaves, arrival_ns 19.9), against 40.2, 33.8 and 45.0 ps at
        mid-scale. The stretch row stays missed.
    * - R26
      - moderate
@@ -474,10 +474,9 @@ repaired in its testbench, and the runs named below cover it.
      - tac_loop, boost_loop and noise load vin with the ramp source leaf and vout with the
        sampler leaf (top switch closed in track, with the comparator's input on v0), and the loop
        testbenches add a state with the ramp running.
-     - tac_stability 82.85, 72.14 and 85.60 deg and boost_stability 72.43, 72.33 and 72.19 deg
-       at tt, ss_cold and ff_hot in the clean-clone run of 95020a3 (schematic leaves). With the
-       sampler closed in the reset state, as the track gate closes it, `signoff sim` runs of
-       26be8f9 read 82.85, 78.64 and 85.60 deg and 72.41, 71.03 and 72.19 deg.
+     - tac_stability 82.85, 78.64 and 85.60 deg and boost_stability 72.41, 71.03 and 72.19 deg
+       at tt, ss_cold and ff_hot in the clean-clone run of 108053b (schematic leaves, the sampler
+       closed in the reset state as the track gate closes it).
    * - R27
      - moderate
      - headroom probed only the sources, cascodes and steering devices, while the crossed
@@ -485,10 +484,13 @@ repaired in its testbench, and the runs named below cover it.
      - The integrator's input, cascode, load and load cascode join the scan over the ramps, the
        hold and the rundown, as integrator_headroom (at least 50 mV, every corner). The vbnc tap
        and the load cascode leg were moved in the bias tree. The input device and the cascode
-       need about 0.33 V under the lowest vout at ff_hot and have 0.29 V, so the row is missed
-       until vref, the swing or the stack changes.
+       need about 0.33 V under the lowest vout at ff_hot and have 0.29 V, and the input drain dips
+       a further 30 to 40 mV at each hit. A raised operating point (wider input and cascode, a
+       faster boost tail, vref rising with temperature, branch headroom2) met the row in
+       `signoff sim` runs but moved conversion and the model at ff_hot, so it was not kept and
+       the row is missed.
      - headroom at every corner: integrator_headroom -18.2, -6.9 and -52.1 mV at tt, ss_cold and
-       ff_hot in the clean-clone run of 95020a3 (schematic leaves), listed in signoff/pending. The
+       ff_hot in the clean-clone run of 108053b (schematic leaves), listed in signoff/pending. The
        crossed corners were run again with the block testbenches on the bias tree
        (doc/crossed_corners.rst).
 

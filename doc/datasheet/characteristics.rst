@@ -1,6 +1,6 @@
 .. written by make datasheet from the run in doc/results, do not edit
 
-Figures from the clean-clone `.ci/run` of commit 95020a3 (2026-12-21, 8 cores, empty HOME).
+Figures from the clean-clone `.ci/run` of commit 108053b (2026-12-21, 8 cores, empty HOME).
 
 .. list-table::
    :header-rows: 1
@@ -93,15 +93,15 @@ Figures from the clean-clone `.ci/run` of commit 95020a3 (2026-12-21, 8 cores, e
    * - Analog supply power
      - mean over a full-scale conversion, tt only
      - 
-     - 104.2
+     - 104.1
      - 
      - uW
      - extracted core
    * - Single-shot noise (estimate from .noise)
      - rms, without quantization
-     - 39.32
-     - 45.77
-     - 50.41
+     - 39.23
+     - 45.58
+     - 50.21
      - ps
      - schematic
    * - Restore offset after a full-scale hit
@@ -120,16 +120,16 @@ Figures from the clean-clone `.ci/run` of commit 95020a3 (2026-12-21, 8 cores, e
      - schematic
    * - Integrator loop phase margin
      - track, hold and reset states
-     - 72.14
+     - 78.64
      - 82.85
      - 85.6
      - deg
      - schematic
    * - Cascode boost loop phase margin
      - track, hold and reset states
-     - 72.19
-     - 72.43
-     - 72.43
+     - 71.03
+     - 72.41
+     - 72.41
      - deg
      - schematic
    * - Least source saturation margin

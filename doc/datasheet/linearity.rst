@@ -2,4 +2,4 @@
 
 .. figure:: datasheet/linearity.png
 
-   DNL and INL of range A at each corner, model fitted at that corner. From the clean-clone `.ci/run` of commit 95020a3 (2026-12-21, 8 cores, empty HOME)
+   DNL and INL of range A at each corner, model fitted at that corner. From the clean-clone `.ci/run` of commit 108053b (2026-12-21, 8 cores, empty HOME)

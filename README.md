@@ -44,7 +44,7 @@ specification's, from signoff/bustac.limits.toml, and the project's own, from
 signoff/bustac.toml and signoff/core.toml. A row listed in signoff/pending is still open.
 
 <!-- results: written by make results, do not edit -->
-Written from the values.csv of the clean-clone `.ci/run` of commit 95020a3 (2026-12-21, 8 cores, empty HOME).
+Written from the values.csv of the clean-clone `.ci/run` of commit 108053b (2026-12-21, 8 cores, empty HOME).
 
 | row | limit | tt | ss_cold | ff_hot | source | state |
 |---|---|---|---|---|---|---|
@@ -58,9 +58,9 @@ Written from the values.csv of the clean-clone `.ci/run` of commit 95020a3 (2026
 | conversion_time_b | at most 1400 ns | 1275 | 1275 | 1275 | extracted core | met |
 | conversion_lsb | 89.88 to 105.47 ps | 97.64 | 96.76 | 97.67 | extracted core | met |
 | conversion_error | at most 2 LSB | 0.02486 | not judged | not judged | extracted core | met |
-| analog_power | at most 150 uW | 104.2 | not judged | not judged | extracted core | met |
-| tac_stability | at least 60 deg | 82.85 | 72.14 | 85.6 | schematic | met |
-| noise | at most 30 ps, stretch | 45.77 | 39.32 | 50.41 | schematic | missed |
+| analog_power | at most 150 uW | 104.1 | not judged | not judged | extracted core | met |
+| tac_stability | at least 60 deg | 82.85 | 78.64 | 85.6 | schematic | met |
+| noise | at most 30 ps, stretch | 45.58 | 39.23 | 50.21 | schematic | missed |
 | inl_b | at most 1 LSB, stretch | 0.06753 | 0.1334 | 0.1137 | model, fitted to block runs of the extracted core | met |
 | logic_bench | at most 0 | 0 | not judged | not judged | RTL | met |
 | logic_reset | at most 0 | 0 | not judged | not judged | RTL | met |
@@ -70,7 +70,7 @@ Written from the values.csv of the clean-clone `.ci/run` of commit 95020a3 (2026
 | history_shift | at most 0.25 LSB | 0.1948 | 0.1402 | 3.052 | extracted core | missed, listed as pending |
 | source_headroom | at least 50 mV | 79.74 | 68.29 | 89.93 | schematic | met |
 | integrator_headroom | at least 50 mV | -18.17 | -6.897 | -52.15 | schematic | missed, listed as pending |
-| boost_stability | at least 60 deg | 72.43 | 72.33 | 72.19 | schematic | met |
+| boost_stability | at least 60 deg | 72.41 | 71.03 | 72.19 | schematic | met |
 | startup_time | at most 10 us | 4.264 | 3.673 | 4.293 | schematic | met |
 | conversion_error_corners | at most 2 LSB | 0.02486 | 1.045 | 0.9829 | extracted core | met |
 | vref_memory | at most 0.25 LSB | not judged | 0.02021 | not judged | extracted core | met |
@@ -136,43 +136,48 @@ unconnected.
 
 ## Simulation time
 
-Every figure here is from the clean-clone `.ci/run` that the results table names (commit 95020a3),
+Every figure here is from the clean-clone `.ci/run` that the results table names (commit 108053b),
 on 8 cores, with the extracted core, run as `/usr/bin/time -v bash .ci/run` with an empty HOME.
-The whole run took 49.8 minutes, 36.6 of them in the spec check of signoff/bustac.toml and 11.2 in its faults check, and
-261 minutes of CPU time (user plus system), against the 30 minutes and 150 minutes aimed at, so
-both budgets are missed and stand in signoff/pending (simulation_cost). The machine of this run is
-about 1.85 times slower than the one that measured commit 87bd9d5 (23.3 minutes and 131 minutes):
-bin_a took 2.3 to 3.0 minutes a run here against 1.3 to 1.6 there, with the same deck. The times
+The whole run took 58.3 minutes, 44.3 of them in the spec check of signoff/bustac.toml and 11.6 in
+its faults check, and 298 minutes of CPU time (user plus system), against the 30 minutes and 150
+minutes aimed at, so both budgets are missed and stand in signoff/pending (simulation_cost). The
+same decks ran about 1.35 times slower than in the run of 95020a3 on this machine (49.8 minutes
+and 261 minutes, bin_a 2.3 to 3.0 minutes a run there against 3.0 to 3.9 here), and 2.3 to 2.5
+times slower than on the machine that measured 87bd9d5 (23.3 minutes and 131 minutes). The times
 are wall minutes of each run while 8 ran at once, and the simulated times are the decks' own stop
 times.
 
 | testbench | runs in CI | simulated us a run | minutes a run | minutes per simulated us | budget (min/us) | minutes in all |
 |---|---|---|---|---|---|---|
-| conversion | 3 corners | 3.44 | 15.0 to 17.0 | 4.35 to 4.93 | 2 | 48.2 |
-| conversion_b | 3 corners | 2.39 | 7.8 to 8.4 | 3.28 to 3.50 | 1.5 | 24.4 |
-| vref_memory | ss_cold | 3.62 | 10.9 | 3.01 | 1.5 | 10.9 |
-| history | 3 corners | 9.3 | 5.4 to 6.1 | 0.58 to 0.65 | | 17.1 |
-| bin_a | 3 corners x 10 samples | 2.07 | 2.3 to 3.0 | 1.11 to 1.47 | 1.2 | 78.7 |
-| bin_b | 3 corners | 2.10 | 2.5 to 2.9 | 1.20 to 1.38 | 1.2 | 8.1 |
-| ramp_linearity | 3 corners | 16 ramps and a rundown | 3.2 to 3.7 | | | 10.2 |
-| model | 3 corners | block runs and 2 x 65,536 conversions of the model | 3.9 to 4.3 (two ngspice runs side by side) | | | 12.3 |
-| headroom | 3 corners | 2 ramps and a rundown | 1.5 to 1.6 | | | 4.8 |
-| boost_loop, noise, startup, tac_loop | 3 corners each | ac, .noise, 30 us | 0.2 to 1.5 | | | 8.7 |
-| flow | once | OpenROAD, 2 threads | 3.3 | | | 3.3 |
+| conversion | 3 corners | 3.44 | 13.6 to 14.8 | 3.95 to 4.30 | 2 | 41.9 |
+| conversion_b | 3 corners | 2.39 | 8.4 to 9.0 | 3.51 to 3.77 | 1.5 | 26.2 |
+| vref_memory | ss_cold | 3.62 | 14.0 | 3.87 | 1.5 | 14.0 |
+| history | 3 corners | 9.3 | 6.2 to 6.7 | 0.67 to 0.72 | | 19.6 |
+| bin_a | 3 corners x 10 samples | 2.07 | 3.0 to 3.9 | 1.45 to 1.88 | 1.2 | 106.5 |
+| bin_b | 3 corners | 2.10 | 3.4 to 3.6 | 1.62 to 1.71 | 1.2 | 10.5 |
+| ramp_linearity | 3 corners | 16 ramps and a rundown | 3.8 to 4.0 | | | 11.7 |
+| model | 3 corners | block runs and 2 x 65,536 conversions of the model | 4.4 to 4.7 (two ngspice runs side by side) | | | 13.8 |
+| headroom | 3 corners | 2 ramps and a rundown | 1.9 to 2.0 | | | 5.7 |
+| boost_loop, noise, startup, tac_loop | 3 corners each | ac, .noise, 30 us | 0.3 to 1.8 | | | 9.4 |
+| flow | once | OpenROAD, 2 threads | 3.6 | | | 3.6 |
 | logic | once | 1.24 ms of RTL in Icarus | under 0.1 | | | under 0.1 |
 
 The whole-circuit testbenches carry the ramp gate's kit cells, which add about as many
 transistors as the core has, and the logic through XSPICE, for which ngspice lowers the
 truncation tolerance to 1. conversion_b and vref_memory restore ngspice's default of 7, which
-takes 41% fewer iterations. The conversion testbench takes 2, because larger tolerances leave
-every ramp about 0.8 LSB high, which moves absolute codes but not bin widths. conversion and
-conversion_b ran over their budgets of 2 and 1.5 minutes per simulated microsecond in this run
-(4.93 and 3.50 at worst, 2.58 and 1.71 on the faster machine), and the conversion testbench took
-15.0 to 17.0 minutes a run against the 5 minutes aimed at for a whole-circuit testbench; these
-budgets are missed and stated here. This stop took the model testbench's two extra conversions
-out (its transistor bin width is now the secant of its held ramps, 69 s of CPU time in each of its
-six runs) and ends the rundowns of ramp_linearity and headroom at their crossing, and it added
-history (17.1 minutes), whose long idle around a refresh is half of its time points. bin_a,
+takes 41% fewer iterations. The conversion testbench keeps 2 from each decision through the next
+reset, idle, ramp and hold, because larger tolerances there leave every ramp about 0.8 LSB high,
+which moves absolute codes but not bin widths, and runs each count at 7. That takes 20 to 27%
+fewer iterations than 2 throughout, with the same codes, conversion time and lsb_ps at every
+corner. conversion and conversion_b ran over their budgets of 2 and 1.5 minutes per simulated
+microsecond in this run (4.30 and 3.77 at worst), and the conversion testbench took 13.6 to 14.8
+minutes a run against the 5 minutes aimed at for a whole-circuit testbench; these budgets are
+missed and stated here. The model testbench's transistor bin width is the secant of its held
+ramps, and the rundowns of ramp_linearity and headroom end at their crossing. history, whose
+long idle around a refresh is half of its time points, takes 19.6 minutes. bin_a spends 88% of
+its CPU time in device evaluation and about 40 of its 53 time points a clock cycle at the two
+clock edges, and every looser step or tolerance tried either moved lsb_ps at ff_hot by 0.02 to
+0.04% or stopped a run there, so its deck stays as it is. bin_a,
 bin_b, ramp_linearity and headroom leave the ramp gate out and drive ramp_on through a kit buffer.
 bin_a and bin_b keep gear with steps of up to 0.3 ns, because cheaper steps each stopped one
 mismatch sample. The model testbench runs its independent ngspice runs side by side, one thread
