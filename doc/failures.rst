@@ -503,7 +503,8 @@ Dip of the input drain at the hit
    device's least margin 5 ns after the hit rather than at the lowest vout, when its current
    steps from 44 to 64 uA. The boost amplifier's 2 uA tail slews gn against the cascode's Cgd
    while vout falls, so the input drain dipped 30 to 40 mV below its rest (0.163 to 0.132 V at
-   tt). Scratch runs with the boost tail at 8 uA and 16 uA cut the dip to about 25 and 18 mV.
+   tt). Scratch runs (copies of that headroom deck with the boost tail at 8 uA and 16 uA, schematic
+   leaves) cut the dip to about 25 and 18 mV.
 
 Raised operating point, not kept
    The branch headroom2 (dfcf34e) raised the whole operating point. The input device ran at
@@ -525,6 +526,12 @@ Raised operating point, not kept
    short conversion read -20.8 mV at ff_hot against -9.1 mV on main, so a step after each re-arm
    (vout now moves from vin to vref, 0.48 V at ff_hot) settles too slowly for a hit that early.
    The causes were not separated, so the branch stays apart and integrator_headroom stays open.
+   Two more findings on the branch: the reference-divider fault drawn on the new vbnc divider (its
+   upper leg 140u for 420u) was not caught, inl_a read 0.064 LSB in the model at tt because the
+   boost loop keeps the output impedance high with the cascode near triode, so the branch's patch
+   moved to the vtop leg (60u for 269u), which read 3.84 LSB. tac_ramp at the crossed corners
+   (`make crossed` set, branch schematic) kept the input device 48.2 mV at ff_low_hot, under 50 mV,
+   and 60.7 to 103.8 mV at the other three.
 
 Load in triode at ff_hot
    The load kept -41 mV at ff_hot and -49 mV at ff_low_hot (scratch runs), because the 423u
