@@ -132,7 +132,11 @@ Logic bustac_ctrl, clocked by clk (160 MHz):
      - high while code holds a converted value
    * - busy
      - output
-     - a hit while busy is low is converted, and a hit while it is high may be refused
+     - a hit while busy is low is converted, except one within the hit flop's reset recovery
+       time after busy falls, which may be refused or start its ramp late with its code marked
+       valid. busy falls on the edge that raises hit_clear_n, so any skew between busy at the
+       user and hit_clear_n at the macro widens that window. A hit while busy is high may be
+       refused.
 
 Conversion sequence
 -------------------
@@ -223,10 +227,12 @@ Idle refresh and range change
 -----------------------------
 
 While armed and idle, the integrator is reset every 512 cycles by a 16-cycle reset, as long as
-the reset after a conversion, so that every conversion starts from the same level whatever the
-idle time before it. smp is low as in every reset. hit_clear_n falls 3 cycles before rst_tac rises, and only at an edge where the
-arm flop has resolved that no hit was taken, so a refresh never cuts a ramp. busy rises 4 cycles
-before hits are refused.
+the reset after a conversion. The refresh bounds how far the start level drifts while the circuit
+is armed, but it does not remove the drift. The offset that remains after a long idle is the
+row "Restore offset after a long idle" of the characteristics table, which is unmet at ff_hot.
+smp is low as in every reset. hit_clear_n falls 3 cycles before rst_tac rises, and only at an
+edge where the arm flop has resolved that no hit was taken, so a refresh never cuts a ramp. busy
+rises 4 cycles before hits are refused.
 
 range_b is latched into range_q only at re-arm, and hits are refused for 1024 cycles after
 range_q changes, while the fast sources settle. While rst_n is low, range_q follows range_b.

@@ -174,6 +174,15 @@ Skew from the core's wire
    whose rise and fall are alike, and the leaf's skew into the same load is -1.4, -2.9 and
    +0.3 ps at tt, ss_cold and ff_hot.
 
+Hit refused just after busy falls
+   busy falls on the clk edge that raises hit_clear_n, while the hit flop, cleared by
+   hit_clear_n, still needs its reset recovery time before a hit edge can set it. A hit in that
+   time is refused with busy already low, and one just after it starts its ramp late while its
+   code is marked valid. ramp_gate releases hit_clear_n 20 ns before its hit, and the logic
+   testbench changes busy and hit_clear_n in the same delta, so neither testbench sees the
+   window. The circuit and the logic are unchanged, and the datasheet's busy row states the
+   window.
+
 Core layout
 -----------
 
