@@ -178,7 +178,9 @@ Hit refused just after busy falls
    busy falls on the clk edge that raises hit_clear_n, while the hit flop, cleared by
    hit_clear_n, still needs its reset recovery time before a hit edge can set it. A hit in that
    time is refused with busy already low, and one just after it starts its ramp late while its
-   code is marked valid. ramp_gate releases hit_clear_n 20 ns before its hit, and the logic
+   code is marked valid. The window was seen in a scratch run of the ramp gate schematic with
+   hit and hit_clear_n each driven through a sg13g2_buf_1, which is not committed and has not
+   been repeated here. ramp_gate releases hit_clear_n 20.3 ns before its hit, and the logic
    testbench changes busy and hit_clear_n in the same delta, so neither testbench sees the
    window. The circuit and the logic are unchanged, and the datasheet's busy row states the
    window.
